@@ -1,0 +1,33 @@
+LOGIC_BUILD := build/logic
+
+.PHONY: logic test-rtl
+
+# logic netlist, Verilog and SPICE
+logic: $(LOGIC_BUILD)/ledtrip_ctrl.v $(LOGIC_BUILD)/ledtrip_ctrl.sp
+
+$(LOGIC_BUILD)/ledtrip_ctrl.v $(LOGIC_BUILD)/ledtrip_ctrl.json &: rtl/ledtrip_ctrl.sv flow/synth.tcl
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -c flow/synth.tcl
+
+$(LOGIC_BUILD)/ledtrip_ctrl.sp: $(LOGIC_BUILD)/ledtrip_ctrl.json scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< -o $@
+
+# icarus bench on the rtl and on the synthesised netlist
+test-rtl: $(LOGIC_BUILD)/ledtrip_ctrl.v
+	python3 tests/rtl/run_bench.py rtl/ledtrip_ctrl.sv
+	python3 tests/rtl/run_bench.py $(LOGIC_BUILD)/ledtrip_ctrl.v
+
+# measurement and build script tests
+.PHONY: all unit signoff test
+all: logic
+
+unit:
+	python3 -m pytest -q scripts/tests
+
+# every configuration in signoff/, whole; the limits files are includes, not configurations
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: logic
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: unit test-rtl signoff

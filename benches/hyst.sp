@@ -1,0 +1,33 @@
+hyst: trip hysteresis from slow falling and rising rail ramps, code 7
+.include circuit/ledtrip.sp
+.include benches/fixture.sp
+.include benches/core.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(flag) v(vdd) v(clk)
+
+setplot const
+alter ven7 dc = 1.2
+let s_nominal = 1.15
+let s_low = s_nominal - 0.064
+let s_high = s_nominal + 0.064
+let s_steps = 11
+.include benches/ctl/search.ctl
+echo "trip point of code 7 at $&s_found V"
+alter vrail dc = $&s_found
+alter vdrv dc = $&s_found
+
+* 0.1 mv a cycle: 3 mv above, down to 3 mv below in 60 cycles, back up in 60
+alter @vstep[pwl] = [ 0 0.003 40n 0.003 1240n -0.003 2440n 0.003 ]
+if s_converged
+  tran 0.5n 2460n
+  linearize v(flag) v(vdd) v(clk)
+  wrdata hyst.txt v(flag) v(vdd) v(clk)
+else
+  echo "trip search did not converge, so no ramp is run"
+end
+.endc
+.end

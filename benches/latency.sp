@@ -1,0 +1,78 @@
+latency: droop latency from a 5 ns rail edge to the flag, code 0, worst clock phase
+.include circuit/ledtrip.sp
+.include benches/fixture.sp
+.include benches/core.sp
+
+.control
+set num_threads=1
+save v(flag) v(xdut.tap) v(xdut.ref)
+
+setplot const
+alter ven0 dc = 1.2
+let s_low = 1 - 0.064
+let s_high = 1 + 0.064
+let s_steps = 11
+.include benches/ctl/search.ctl
+let s_trip_point = s_found
+echo "trip point of code 0 at $&s_trip_point V"
+alter vrail dc = $&s_trip_point
+alter vdrv dc = $&s_trip_point
+
+* edge from 100 mv above the trip point to 10 mv below it, in 5 ns
+let s_edge_start = 30n
+let s_edge_end = s_edge_start + 5n
+alter @vstep[pwl] = [ 0 0.1 $&s_edge_start 0.1 $&s_edge_end -0.01 1u -0.01 ]
+
+* tap crossing with the clock held in reset
+alter @vclk[pulse] = [ 1.2 1.2 5n 100p 100p 9.9n 20n ]
+tran 0.2n 50n
+let s_diff = v(xdut.tap) - v(xdut.ref)
+meas tran s_cross when s_diff=0 fall=1 > /dev/null
+set s_cross_time = "$&s_cross"
+destroy all
+setplot const
+let s_delay = $s_cross_time - s_edge_start
+let s_tap_cross = ($s_cross_time - s_edge_end)*1e9
+echo "tap_cross_ns = $&s_tap_cross"
+
+* clock phases: falling edge at 45 ns placed from 3 ns before the crossing, 0.5 ns apart, then 2 ns apart
+alter @vclk[pulse] = [ 0 1.2 5n 100p 100p 9.9n 20n ]
+let s_phases = vector(15)
+let s_index = 0
+while s_index lt 15
+  if s_index lt 6
+    let s_phases[s_index] = -3n + 0.5n*s_index
+  else
+    let s_phases[s_index] = 2n*(s_index - 6)
+  end
+  let s_index = s_index + 1
+end
+
+let s_worst = 0
+let s_index = 0
+while s_index lt 15
+  let s_phase = s_phases[s_index]
+  let s_edge_start = 45n - s_phase - s_delay
+  let s_edge_end = s_edge_start + 5n
+  let s_stop = s_edge_end + 50n
+  alter @vstep[pwl] = [ 0 0.1 $&s_edge_start 0.1 $&s_edge_end -0.01 1u -0.01 ]
+  tran 0.2n $&s_stop
+  meas tran s_flag_time when v(flag)=0.5 rise=1 td=$&s_edge_start > /dev/null
+  set s_flag_at = "$&s_flag_time"
+  destroy all
+  setplot const
+  let s_cycles = ($s_flag_at - s_edge_end)/20n
+  echo "phase $&s_phase s: $&s_cycles cycles"
+  if s_cycles gt s_worst
+    let s_worst = s_cycles
+  end
+  let s_index = s_index + 1
+end
+
+if s_converged
+  echo "latency_cycles = $&s_worst"
+else
+  echo "trip search did not converge, so no figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix that went
+in. All runs are schematic simulations.
+
+Ladder and tap mux
+------------------
+
+Replica moved with the rail
+   With the mux PMOS as wide as its NMOS (4 um), a 110 mV rail edge moved the replica taps by
+   4.6 mV referred to the rail. The PMOS junctions and overlap to vdd on every replica pin and
+   on ref couple the edge into nodes that the replica cannot compensate. The mux PMOS is now
+   1 um, which leaves 1.2 mV.
+
+Taps lagged a rail edge for hundreds of nanoseconds
+   With capacitors in the plain ratio k to 1 - k, the taps lagged a rail edge by about 5 mV
+   rail-referred and recovered with a time constant near 230 ns. About 0.23 pF of rhigh body
+   and wiring capacitance to vss was not part of the ratio. The generator now takes each
+   tap's share of that load off its capacitor to vss.
+
+Settling worse after the PMOS was narrowed
+   The selected mux output lost most of its coupling to vdd, which the compensation had
+   counted on. Its estimated load is now spread over the eight taps in the compensation.
+
+Leakage read the junctions instead of the gates
+   The first leakage figure read 1.33 nA at the fast corner from the pin current, mostly
+   PMOS drain to n-well junction leakage. The bench now prints the channel leakage of the off
+   gates and the pin current with its junctions separately, and the specification's 1 nA is
+   held against the pin current. The first readings were also disturbed by ladder settling
+   after the on-resistance test currents, so the leakage slots now come first.
+
+Ladder search chose a large area
+   The first unit search minimised the device count and chose parallel-heavy segments of
+   3064 um2. It now minimises the rhigh area at a fixed ratio sigma.
+
+Latch
+-----
+
+Offset of 9 to 14 mV sigma with narrow source resistors
+   When clk falls, the common source rises from about 0.4 V to 0.95 V in 0.2 ns and kicks both
+   gates up by about 170 mV common mode. With 0.5 um wide rhigh units as the source impedance,
+   their 6 % mismatch turned part of that kick into a differential error while the pair
+   integrated. The bench sources now use 2 um wide units, whose matching is close to that of the
+   ladder and mux, and the tail was narrowed and the pair cut to 10 um to reduce the kick. The
+   offset is still 3.65 mV sigma (30 samples, tt) against the 2.5 mV stretch row, about 2.4 mV of
+   it from this conversion and 2.8 mV from the latch alone.
+
+Threshold search failed at the slow corner and 0.9 V
+   A step within about 0.2 mV of the threshold left the latch undecided, both outputs high, at
+   the end of the 10 ns low phase. Such a step now counts as the threshold. Both outputs low, or
+   either end of the search window not deciding its own way, still gives no figure.
+
+Test logic
+----------
+
+Code 0 under-settled at entry
+   When the first gated edge counted toward the dwell, code 0 had only 2.5 to 3 cycles to
+   settle if test_en rose while clk was low, because the clock-gate latch is transparent then.
+   A flop (``armed``) now takes the first gated edge, so code 0 dwells 5 cycles on entry and
+   every code has at least 3.5 cycles.
+
+Icarus cannot read the kit cell models
+   Icarus 13 stops on the kit's Verilog models with "ifnone with an edge-sensitive path is not
+   supported". The bench runner compiles a copy under build/ with the ifnone paths removed.
+
+Unknown outputs in the first reset test
+   A reset already low at time 0 gives the flops no negative edge in the RTL, so five outputs
+   stayed unknown. The bench now starts from an unknown state and asserts rst_n at 2 ns.
+
+Bench hung on a planted bug
+   A wait for code 2 never ended when a mutant never reached code 2. Every wait now has a
+   50-cycle timeout.
+
+Transistor checks of the netlist failed at the slow corner
+   Checks taken 1 ns after a test_en edge failed 12 times in 234 at slow, where the path to en
+   takes 1.1 ns and to the cleared outputs 1.5 ns. The checks are taken 3 ns after the edge. The
+   logic was right, the check's timing was not.
+
+Delay measures failed unseen
+   A delay measure on an unsaved vector failed while the deck still printed no errors. The
+   vector is saved, and the deck checks its log for failed measures.
+
+Benches
+-------
+
+Comparison operators read as redirection
+   In ngspice's control language ``>`` and ``<`` inside ``let`` are taken as output and input
+   redirection, so the first trip search never computed its decision. The benches use
+   ``gt`` and ``lt``.
+
+Measure results read as figures
+   Every ``meas`` prints a ``name = value`` line, and signoff reads each such line as a figure.
+   The measures inside searches are redirected to ``/dev/null``.
+
+Vectors lost between runs
+   Vectors made by ``let`` or ``meas`` inside a transient plot are gone after ``destroy all``.
+   The control blocks keep their state in the ``const`` plot and copy each measure out before
+   the plot is destroyed.
+
+Alter of a vector element
+   ``alter vrail dc = $&s_trip[7]`` substitutes the whole vector and leaves the source
+   unchanged. The element is copied to a scalar first.
+
+Whole-circuit benches too slow
+   With the 45 logic cells on transistors, the whole circuit first ran at 3.3 s a cycle, which
+   put the testmode bench over 30 minutes a corner. The output step of ``tran 50p`` also capped
+   the internal timestep at 50 ps. The decks now use a 0.5 ns output step, which leaves the
+   timestep to the error control. Relaxing reltol to 1e-3 was tried as well and dropped: it
+   stopped testmode runs with "timestep too small" at node vdd, and it moved trip points of
+   the core by up to 3 mV against reltol 1e-4.
