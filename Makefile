@@ -17,12 +17,13 @@ test-rtl: $(LOGIC_BUILD)/ledtrip_ctrl.v
 	python3 tests/rtl/run_bench.py rtl/ledtrip_ctrl.sv
 	python3 tests/rtl/run_bench.py $(LOGIC_BUILD)/ledtrip_ctrl.v
 
-# measurement and build script tests
+# script tests, and the committed ladder against its generator
 .PHONY: all unit signoff test
 all: logic
 
 unit:
 	python3 -m pytest -q scripts/tests
+	python3 scripts/ladder_units.py --check
 
 # every configuration in signoff/, whole; the limits files are includes, not configurations
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

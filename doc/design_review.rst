@@ -47,8 +47,9 @@ was eased, and every finding is now covered by a bench or a record in this proje
      - serious
      - en is selected combinationally by test_en, and the sequencer is cleared
        asynchronously while test_en is low, so every entry restarts at code 0.
-     - ``testmode`` bench: a re-entry and a mid-sequence exit with sel held at 1, where
-       the flag after each exit must follow sel again
+     - ``testmode`` bench: between codes 3 and 4 the test runs, exits, runs part way,
+       exits again and runs once more, with sel held at 1 so that the flag after each exit
+       must follow sel again; the logic's Icarus bench has both cases too
    * - R5
      - Trip rows with 30 samples at 3 corners, 8 codes, 2 directions, 11 steps and
        3 cycles: about 528 cycles a run, 30 to 90 minutes on 8 cores.
@@ -90,4 +91,7 @@ A second reading of the plan added the case below.
      - The testmode bench also holds every flag of the direct sweep against the flag
        that the held rail and that code's nominal threshold give, and counts each
        difference as one code of error.
-     - ``testmode`` bench (``code_err``)
+     - ``testmode`` bench: ``code_err`` in the specification's row, and the project's
+       ``sweep_thresholds`` row, which allows no sweep flag against its nominal threshold.
+       A run with the bus reversed in a copy of the top, at tt and with the rail between
+       codes 1 and 2, gave four such flags and a code error of 4.

@@ -11,6 +11,7 @@ import numpy as np
 PERIOD = 20e-9
 CODES = 8
 NO_TRIP = CODES
+TESTMODE_LEVELS = 5
 
 
 def threshold(code):
@@ -139,7 +140,7 @@ def sweep_flags(data):
         if value < 0:
             continue
         begin, end = time[start], time[stop - 1]
-        inside = np.nonzero((edges >= begin + PERIOD) & (reads <= end))[0]
+        inside = np.nonzero((edges >= begin + PERIOD) & (edges < end))[0]
         if len(inside) == 0:
             continue
         last = inside[-1]
@@ -151,19 +152,26 @@ def flag_mismatches(samples):
     return sum(1 for code, rail, flagged in samples if flagged != (rail < threshold(code)))
 
 
-def test_results(data, full_cycles=33):
-    """(code, done, hit) at the end of every test-mode stretch long enough for a whole sequence."""
+def test_results(data):
+    """(cycles, code, done, hit) at the end of every test-mode stretch."""
     time = data["time"]
     mode = logic_level(data, "test_en")
     results = []
     for start, stop, value in runs(mode):
-        if not value or time[stop - 1] - time[start] < full_cycles * PERIOD:
+        if not value or stop == len(time):
             continue
         at = int(np.searchsorted(time, time[stop - 1] - 0.5e-9))
         bits = [logic_level(data, name)[at] for name in ("code0", "code1", "code2")]
         code = int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2])
-        results.append((code, bool(logic_level(data, "done")[at]), bool(logic_level(data, "hit")[at])))
+        cycles = (time[stop - 1] - time[start]) / PERIOD
+        results.append((cycles, code, bool(logic_level(data, "done")[at]),
+                        bool(logic_level(data, "hit")[at])))
     return results
+
+
+def cycles_to_done(code):
+    """Cycles from test_en to done for a trip at `code`: 4 a code, the arming edge and the gate."""
+    return 4 * (min(code, CODES - 1) + 1) + 2
 
 
 def code_error(data):
@@ -171,7 +179,8 @@ def code_error(data):
 
     Test results are held against the direct sweep where the run has one, else against
     the code that the nominal thresholds give at the held rail. Every sweep flag that
-    disagrees with its nominal threshold counts one code as well.
+    disagrees with its nominal threshold counts one code as well. A test stretch long
+    enough for the reference code must have finished, and a shorter one is not judged.
     """
     samples = sweep_flags(data)
     error = flag_mismatches(samples)
@@ -181,15 +190,15 @@ def code_error(data):
         reference = next((code for code in range(CODES) if swept[code]), NO_TRIP)
     else:
         reference = first_trip_code(rail)
-    results = test_results(data)
-    if not results:
-        raise ValueError("no complete test sequence")
-    for code, done, hit in results:
+    judged = [result for result in test_results(data) if result[0] >= cycles_to_done(reference)]
+    if not judged:
+        raise ValueError("no test sequence long enough to finish")
+    for _, code, done, hit in judged:
         read = code if hit else NO_TRIP
         if not done:
             read = -CODES
         error = max(error, abs(read - reference))
-    return error, reference, results
+    return error, reference, [result[1:] for result in judged]
 
 
 def run_directory():
@@ -221,15 +230,18 @@ def main(argv=None):
             raise ValueError("the sweep did not reach every code once")
         print(f"wrong_flags = {flag_mismatches(samples)}")
     else:
-        paths = sorted(glob.glob(os.path.join(directory, "testmode_*.txt")))
-        if len(paths) != 10:
-            raise ValueError(f"expected 10 testmode runs, found {len(paths)}")
-        worst = 0
+        paths = sorted(glob.glob(os.path.join(directory, "testmode_level*.txt")))
+        if len(paths) != TESTMODE_LEVELS:
+            raise ValueError(f"expected {TESTMODE_LEVELS} testmode runs, found {len(paths)}")
+        worst, mismatches = 0, 0
         for path in paths:
-            error, reference, results = code_error(load(path))
+            data = load(path)
+            error, reference, results = code_error(data)
+            mismatches += flag_mismatches(sweep_flags(data))
             print(f"{os.path.basename(path)}: reference code {reference}, results {results}")
             worst = max(worst, error)
         print(f"code_err = {worst}")
+        print(f"sweep_mismatches = {mismatches}")
     return 0
 
 

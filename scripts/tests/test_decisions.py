@@ -87,12 +87,13 @@ def test_droop_stuck_flag():
     assert decisions.wrong_flags(data, 3) == 13
 
 
-def sweep(rail_level, reverse=False, with_test=False, code=0, done=True, hit=True):
-    cycles = 24 + (36 if with_test else 0)
+def sweep(rail_level, reverse=False, with_test=False, code=0, done=True, hit=True, segment=60e-9):
+    sweep_end = 10e-9 + 8 * segment
+    cycles = int(round(sweep_end / 20e-9)) + 1 + (36 if with_test else 0)
     time = np.arange(0, cycles * 20e-9 + 20e-9, STEP)
     rail = np.full_like(time, rail_level)
-    step = np.clip(((time - 10e-9) // 60e-9).astype(int), 0, 7)
-    mode = time >= 500e-9
+    step = np.clip(((time - 10e-9) // segment).astype(int), 0, 7)
+    mode = (time >= sweep_end + 10e-9) & (time < time[-1] - 10e-9)
     selected = 7 - step if reverse else step
     flag = np.zeros_like(time)
     for index, edge in enumerate(5e-9 + 20e-9 * np.arange(cycles + 1)):
@@ -109,6 +110,13 @@ def test_sweep_reads_every_code():
     assert [code for code, _, _ in samples] == list(range(8))
     assert [flagged for _, _, flagged in samples] == [False] * 4 + [True] * 4
     assert decisions.flag_mismatches(samples) == 0
+
+
+def test_sweep_with_two_cycle_steps():
+    samples = decisions.sweep_flags(sweep(1.075, segment=40e-9))
+    assert [flagged for _, _, flagged in samples] == [False] * 4 + [True] * 4
+    error, reference, _ = decisions.code_error(sweep(1.075, with_test=True, code=4, segment=40e-9))
+    assert (error, reference) == (0, 4)
 
 
 def test_sweep_catches_a_reversed_bus():
@@ -137,6 +145,13 @@ def test_code_error_no_trip_and_unfinished():
 def test_code_error_needs_a_sequence():
     with pytest.raises(ValueError):
         decisions.code_error(sweep(1.075))
+
+
+def test_code_error_short_stretch_is_not_judged():
+    data = sweep(1.075, with_test=True, code=4)
+    data["v(test_en)"] = np.where(data["time"] < 600e-9, data["v(test_en)"], 0.0)
+    with pytest.raises(ValueError):
+        decisions.code_error(data)
 
 
 def test_load_round_trip(tmp_path):

@@ -33,6 +33,8 @@ def main():
     parser.add_argument("design", nargs="?", default=str(ROOT / "rtl/ledtrip_ctrl.sv"),
                         help="RTL or synthesised netlist of ledtrip_ctrl")
     parser.add_argument("--work", default=str(ROOT / "build/logic/rtl"))
+    parser.add_argument("--only", choices=FIGURES,
+                        help="print only this figure, for a sign-off row that judges it alone")
     args = parser.parse_args()
 
     design = Path(args.design)
@@ -51,7 +53,10 @@ def main():
         sys.exit(f"iverilog failed ({built.returncode})")
 
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
-    sys.stdout.write(run.stdout)
+    others = [name for name in FIGURES if args.only and name != args.only]
+    for line in run.stdout.splitlines(keepends=True):
+        if not any(line.startswith(f"{name} = ") for name in others):
+            sys.stdout.write(line)
     sys.stderr.write(run.stderr)
     if run.returncode != 0:
         sys.exit(f"vvp failed ({run.returncode})")
