@@ -18,7 +18,7 @@ xmt cs ck vdd vdd sg13_lv_pmos w={wt} l=0.13u as={wt*0.34e-6} ad={wt*0.34e-6} ps
 xm1 x1 inp cs vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm2 x2 inn cs vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* cross-coupled pair at 2x (pmos) and 3x (nmos) the reference area for the offset budget
+* cross-coupled pair at 2x (pmos) and 3x (nmos) the area of "StrongARM latch comparator, PMOS input", for the offset budget
 xm3 o1 o2 x1 vdd sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm4 o2 o1 x2 vdd sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm5 o1 o2 vss vss sg13_lv_nmos w=9u l=0.2u as=3.06p ad=3.06p ps=18.68u pd=18.68u

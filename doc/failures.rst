@@ -46,6 +46,13 @@ Offset of 9 to 14 mV sigma with narrow source resistors
    offset is still 3.65 mV sigma (30 samples, tt) against the 2.5 mV stretch row, about 2.4 mV of
    it from this conversion and 2.8 mV from the latch alone.
 
+Narrow tail gains nothing at the fast corner
+   At ff, 1.32 V and 110 C the design's 0.8 um tail integrates a gain of 1.10 against 1.15 for
+   an 8 um tail (tail bench), while it gives 1.33 at tt and 1.36 at slow. The common source
+   still sits lower with the narrow tail (0.99 V against 1.24 V). The cause has not been
+   analysed yet and no fix is in. The trip rows are met at fast, and the project's own
+   ``narrow_tail_gain`` row stands on the pending list.
+
 Threshold search failed at the slow corner and 0.9 V
    A step within about 0.2 mV of the threshold left the latch undecided, both outputs high, at
    the end of the 10 ns low phase. Such a step now counts as the threshold. Both outputs low, or
