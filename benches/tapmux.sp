@@ -30,9 +30,13 @@ vir7 lr7 r7 0
 
 xmux t0 t1 t2 t3 t4 t5 t6 t7 r0 r1 r2 r3 r4 r5 r6 r7 en0 en1 en2 en3 en4 en5 en6 en7 tap ref vdd vss tapmux
 
-* latch input estimate
-xcit tap vss cparasitic c=20f
-xcir ref vss cparasitic c=20f
+* the latch as load, held in reset, with the top's wiring on tap and ref
+vclk clkin 0 dc {vdd}
+xclk clk clkin vbuf vss sg13g2_buf_4
+xlatch ref tap clk outp outn vdd vss latch
+xcapture outn outp flag vdd vss capture
+xcwtap tap vss cparasitic c=3f
+xcwref ref vss cparasitic c=3f
 
 * one-hot select from kit buffers with 100 ps input edges: code c for 20 ns from 20c ns
 * (leakage), then again for 15 ns from 160 + 15c ns (on-resistance)

@@ -116,3 +116,13 @@ Whole-circuit benches too slow
    timestep to the error control. Relaxing reltol to 1e-3 was tried as well and dropped: it
    stopped testmode runs with "timestep too small" at node vdd, and it moved trip points of
    the core by up to 3 mV against reltol 1e-4.
+
+Own row on a rail-driven deck without a reason
+   The first CI run stopped with an error on the kick residual row, because the trip deck
+   searches the rail and never uses the corner's supply. Rows on such decks must say so, so
+   the row now carries the same reason as the trip rows.
+
+Bench order does not set the run order
+   The testmode bench was moved to the head of the configuration so that its three long runs
+   would start beside the trip samples. The runs still follow the order of the rows, which the
+   limits file sets, so the testmode runs start last and leave five cores idle.

@@ -60,13 +60,13 @@ code 7 gives done with hit low.
 
 ## Results
 
-Every figure below is from a schematic simulation: no block is drawn yet. Unless the run column
-says otherwise, it comes from `signoff run signoff/ledtrip.toml` inside `bash .ci/run` on a clean
-clone of commit 4f71279. Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each
+Every figure below is from a schematic simulation: no block is drawn yet. Unless the last column
+names another run, it comes from `signoff run signoff/ledtrip.toml` inside `bash .ci/run` on a clean
+clone of commit f048c2c. Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each
 corner, given as the lower and upper end. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs)
 and fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail themselves.
 
-| row | limit | tt | slow | fast | status |
+| row | limit | tt | slow | fast | status, run |
 |---|---|---|---|---|---|
 | trip error, largest over the codes | +-50 mV | -20.9 to 21.0 | -18.2 to 18.7 | -29.4 to 29.1 | met |
 | trip error, smallest over the codes | +-50 mV | -24.4 to 15.6 | -22.0 to 13.6 | -34.1 to 23.7 | met |
@@ -82,9 +82,9 @@ and fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the 
 | logic reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 | | | met |
 | setup and hold slack, slow and fast, routing violations | >= 0 ns, 0 | | | | pending, no flow yet |
 | latch input offset sigma (stretch) | <= 2.5 mV | 3.65 | | | missed, stretch |
-| kick residual at the decision, code 7 (own row) | <= 0.6 mV | 0.263 | 0.366 | 0.236 | met; `signoff sim ... trip --samples 0` at each corner |
-| mux on-resistance (own row) | <= 5 kOhm | 0.37 | 3.29 | 0.29 | met |
-| mux off-leakage into the tap (own row) | <= 1 nA | 0.079 | 0.107 | 0.366 | met |
+| kick residual at the decision, code 7 (own row) | <= 0.6 mV | 0.263 | 0.366 | 0.236 | met |
+| mux on-resistance (own row) | <= 5 kOhm | 0.37 | 3.29 | 0.29 | met; `signoff sim ... tapmux` at each corner, latch as load |
+| mux off-leakage into the tap (own row) | <= 1 nA | 0.078 | 0.106 | 0.364 | met; the same runs |
 | narrow-tail gain over an 8 um tail (own row) | >= 1.2 | 1.33 | 1.36 | 0.96 | missed at fast, pending |
 | direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
 
@@ -95,28 +95,27 @@ Without mismatch the trip error lies between -1.9 mV and +1.7 mV at every corner
 
 ### Run time
 
-The CI run of commit 4f71279 took 44.6 minutes on 8 cores, 44.5 of them in `signoff run`. Its
-benches then started in the order of the configuration, and the three testmode runs began only
-after the 90 trip samples. The testmode bench now comes first so that its runs overlap the trip
-samples; that order has not been timed yet. Seconds are the median of the bench's runs in that CI
-run, with up to eight runs side by side.
+The CI run of commit f048c2c took 43.3 minutes on 8 cores, nearly all of it in `signoff run`
+(2595 s). The 93 trip runs take about two thirds of that time. The three testmode runs start after
+them and leave five cores idle for most of their 13 minutes. Seconds are the median of each bench's
+runs in that CI run, with up to eight runs side by side.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| trip | 90 | 223 | 142 | 0.64 |
-| testmode | 3 | 266 | 873 | 3.3 |
-| latency | 3 | 107 | 77 | 0.72 |
-| hyst | 3 | 159 | 97 | 0.61 |
-| droop | 1 | 40 | 107 | 2.7 |
-| current | 1 | 30 | 81 | 2.7 |
-| supply | 3 | 17 | 60 | 3.6 |
-| offset | 30 | 19 | 7.9 | 0.41 |
-| decision | 1 | 22 | 9.8 | 0.45 |
+| trip | 93 | 223 | 138 | 0.62 |
+| testmode | 3 | 266 | 806 | 3.0 |
+| latency | 3 | 107 | 80 | 0.75 |
+| hyst | 3 | 159 | 102 | 0.64 |
+| droop | 1 | 40 | 102 | 2.6 |
+| current | 1 | 30 | 85 | 2.8 |
+| supply | 3 | 17 | 57 | 3.4 |
+| offset | 30 | 19 | 8.4 | 0.44 |
+| decision | 1 | 22 | 12.7 | 0.58 |
 | tapmux | 3 | 14 | 4.8 | 0.34 |
-| tail | 3 | 3.2 | 2.7 | 0.84 |
+| tail | 3 | 3.2 | 2.8 | 0.88 |
 
 The whole-circuit benches (testmode, droop, current, supply) carry the 45 logic cells on
-transistors, which makes them four to six times slower a cycle than the core benches.
+transistors, which makes them four to five times slower a cycle than the core benches.
 
 ## Set-up and run
 
