@@ -2,6 +2,7 @@
 .subckt latch inp inn clk outp outn vdd vss wt=0.8u
 
 * clock buffer, ck follows clk
+* first stage small to keep the load on the clk pin light, second 2u/1u for the tail and four reset gates
 xmb1p clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1n clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb2p ck clkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -25,12 +26,15 @@ xm5 o1 o2 vss vss sg13_lv_nmos w=9u l=0.2u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xm6 o2 o1 vss vss sg13_lv_nmos w=9u l=0.2u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * reset to ground while clk is high
+* 0.5u as in "StrongARM latch comparator, PMOS input". a 10 mv threshold shift on one reset device left
+* the offset unchanged to the search's resolution (scratch runs at tt), and wider ones would load the nodes
 xm7 o1 ck vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm8 o2 ck vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm9 x1 ck vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm10 x2 ck vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output inverters, high in reset, the losing side falls
+* sizes of the same design: a light load on o1 and o2, enough for the capture latch's nand inputs
 xm11 outp o1 vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm12 outp o1 vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm13 outn o2 vss vss sg13_lv_nmos w=0.5u l=0.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -6,6 +6,7 @@
 * bench at slow, schematic). the pmos is kept at 1u because its junction and overlap to vdd are what a
 * rail edge couples into the replica taps (1.2 mv rail-referred at 1u against 4.6 mv at 4u, scratch edge
 * runs at tt). it still offsets part of the nmos overlap kick, and the tap and ref gates kick alike.
+* the local inverter (0.5u/1u) only drives the two pmos gates of its code.
 xmi0n enb0 en0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi0p enb0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt0n t0 en0 tap vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

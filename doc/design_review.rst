@@ -93,5 +93,5 @@ A second reading of the plan added the case below.
        difference as one code of error.
      - ``testmode`` bench: ``code_err`` in the specification's row, and the project's
        ``sweep_thresholds`` row, which allows no sweep flag against its nominal threshold.
-       A run with the bus reversed in a copy of the top, at tt and with the rail between
-       codes 1 and 2, gave four such flags and a code error of 4.
+       A schematic run with the bus reversed in a scratch copy of the top, at tt and with the
+       rail between codes 1 and 2, gave four such flags and a code error of 4.

@@ -117,6 +117,20 @@ Whole-circuit benches too slow
    stopped testmode runs with "timestep too small" at node vdd, and it moved trip points of
    the core by up to 3 mV against reltol 1e-4.
 
+Testmode bench over 40 minutes a corner
+   With nine rail levels, three-cycle sweep steps and 36 test cycles at every level, the
+   testmode bench simulated 650 cycles at 3 to 5 s a cycle. It now holds five levels (below
+   code 0, between codes 1 and 2, 3 and 4, 5 and 6, above code 7), steps the sweep every two
+   cycles and stops each test stretch one code after the nominal trip. That is 266 cycles, about
+   13 minutes a corner in CI. A stretch long enough for the reference code must have finished,
+   or the run fails.
+
+Hysteresis read as a missing unit prefix
+   The slow and fast hysteresis came out near 0.05 mV, which signoff took for a figure printed
+   without its prefix. The figure is right (the ramp moves 0.1 mV a cycle), so the bench lists it
+   in ``as_printed``. The gap is printed as a magnitude, because a deterministic run can also show
+   the rising switch point a little below the falling one.
+
 Own row on a rail-driven deck without a reason
    The first CI run stopped with an error on the kick residual row, because the trip deck
    searches the rail and never uses the corner's supply. Rows on such decks must say so, so

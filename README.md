@@ -11,7 +11,8 @@ The comparator is a PMOS-input StrongARM latch whose tail is deliberately narrow
 integrates, the narrow tail (0.8 um) limits its current, so the common source settles well below
 vdd and the pair runs at a high gm/ID. The gain that the pair integrates before the cross-coupled
 devices take over divides their own mismatch. The tail bench shows it by running the latch with its
-own tail and with an 8 um tail side by side. In the tail bench
+own tail and with an 8 um tail side by side. In the tail bench (schematic, the CI run named under
+Results)
 the gain that the pair integrates from a 1 mV input before the cross-coupled devices conduct is
 2.47 against 1.85 at the typical corner and 5.50 against 4.04 at the slow corner, with the common
 source at 0.97 V against 1.15 V and 0.83 V against 0.88 V. At the fast corner (ff, 1.32 V, 110 C)
