@@ -1,6 +1,10 @@
 LOGIC_BUILD := build/logic
 
-.PHONY: logic test-rtl
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS_BUILD := build/gds
+BLOCKS := $(basename $(notdir $(wildcard layout/*.py)))
+
+.PHONY: logic test-rtl layout
 
 # logic netlist, Verilog and SPICE
 logic: $(LOGIC_BUILD)/ledtrip_ctrl.v $(LOGIC_BUILD)/ledtrip_ctrl.sp
@@ -11,6 +15,15 @@ $(LOGIC_BUILD)/ledtrip_ctrl.v $(LOGIC_BUILD)/ledtrip_ctrl.json &: rtl/ledtrip_ct
 
 $(LOGIC_BUILD)/ledtrip_ctrl.sp: $(LOGIC_BUILD)/ledtrip_ctrl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< -o $@
+
+# each drawn block from its klayout.db script
+layout: $(BLOCKS:%=$(GDS_BUILD)/%.gds)
+
+$(GDS_BUILD)/%.gds: layout/%.py
+	mkdir -p $(GDS_BUILD)
+	$(PYTHON_EXE) $< -o $@
+
+$(GDS_BUILD)/ladder.gds: scripts/ladder_units.py
 
 # icarus bench on the rtl and on the synthesised netlist
 test-rtl: $(LOGIC_BUILD)/ledtrip_ctrl.v
@@ -28,7 +41,7 @@ unit:
 # every configuration in signoff/, whole; the limits files are includes, not configurations
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit test-rtl signoff
