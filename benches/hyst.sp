@@ -14,8 +14,9 @@ alter ven7 dc = 1.2
 let s_nominal = 1.15
 let s_low = s_nominal - 0.064
 let s_high = s_nominal + 0.064
-let s_steps = 11
-.include benches/ctl/search.ctl
+let s_coarse = 5
+let s_fine = 6
+.include benches/ctl/two_pass_search.ctl
 echo "trip point of code 7 at $&s_found V"
 alter vrail dc = $&s_found
 alter vdrv dc = $&s_found

@@ -1,18 +1,17 @@
-latency: droop latency from a 5 ns rail edge to the flag, code 0, worst clock phase
+latency: droop latency from a 5 ns rail edge to the flag, whole monitor in normal mode, sel 0, worst clock phase
 .include circuit/ledtrip.sp
 .include benches/fixture.sp
-.include benches/core.sp
+.include benches/whole.sp
 
 .control
 set num_threads=1
-save v(flag) v(xdut.tap) v(xdut.ref)
+save v(flag) v(xdut.xcore.tap) v(xdut.xcore.ref)
 
 setplot const
-alter ven0 dc = 1.2
 let s_low = 1 - 0.064
 let s_high = 1 + 0.064
 let s_steps = 11
-.include benches/ctl/search.ctl
+.include benches/ctl/step_search.ctl
 let s_trip_point = s_found
 echo "trip point of code 0 at $&s_trip_point V"
 alter vrail dc = $&s_trip_point
@@ -26,7 +25,7 @@ alter @vstep[pwl] = [ 0 0.1 $&s_edge_start 0.1 $&s_edge_end -0.01 1u -0.01 ]
 * tap crossing with the clock held in reset
 alter @vclk[pulse] = [ 1.2 1.2 5n 100p 100p 9.9n 20n ]
 tran 0.2n 50n
-let s_diff = v(xdut.tap) - v(xdut.ref)
+let s_diff = v(xdut.xcore.tap) - v(xdut.xcore.ref)
 meas tran s_cross when s_diff=0 fall=1 > /dev/null
 set s_cross_time = "$&s_cross"
 destroy all

@@ -10,17 +10,59 @@ vbuf vbuf 0 {vdd}
 vclk clkin 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 32n 0 32.1n {vdd})
 xclk clk clkin vbuf 0 sg13g2_buf_4
 
-* inputs through a tap-like impedance: ladder 60k, 0.5 pf, mux 5k
-* the rhigh units are 2 um wide to keep their own mismatch near the ladder's and the mux's. narrow
-* units turn the common-mode kick into several mV of differential error.
-vtap srcn 0 dc {vref}
-xrn1 srcn tapn 0 rhigh w=2u l=86u
-xcn tapn 0 cap_cmim w=18u l=18u
-xrn2 tapn inn 0 rhigh w=2u l=7u
-vrefsrc srcp 0 dc {vref}
-xrp1 srcp tapp 0 rhigh w=2u l=86u
-xcp tapp 0 cap_cmim w=18u l=18u
-xrp2 tapp inp 0 rhigh w=2u l=7u
+* code 7 through the real tap mux, each side from its own source network
+* the network matches tap 7 of the ladder: 14 of its rhigh units (57.7 kohm against a thevenin
+* resistance of 57.9 kohm) and its two compensation capacitors, the upper one to vdd
+vtap srctap 0 dc {vref}
+xrt1 srctap nt1 0 rhigh w=2.6u l=7.52u
+xrt2 nt1 nt2 0 rhigh w=2.6u l=7.52u
+xrt3 nt2 nt3 0 rhigh w=2.6u l=7.52u
+xrt4 nt3 nt4 0 rhigh w=2.6u l=7.52u
+xrt5 nt4 nt5 0 rhigh w=2.6u l=7.52u
+xrt6 nt5 nt6 0 rhigh w=2.6u l=7.52u
+xrt7 nt6 nt7 0 rhigh w=2.6u l=7.52u
+xrt8 nt7 nt8 0 rhigh w=2.6u l=7.52u
+xrt9 nt8 nt9 0 rhigh w=2.6u l=7.52u
+xrt10 nt9 nt10 0 rhigh w=2.6u l=7.52u
+xrt11 nt10 nt11 0 rhigh w=2.6u l=7.52u
+xrt12 nt11 nt12 0 rhigh w=2.6u l=7.52u
+xrt13 nt12 nt13 0 rhigh w=2.6u l=7.52u
+xrt14 nt13 t7 0 rhigh w=2.6u l=7.52u
+xcut t7 vdd cap_cmim w=9.73u l=9.73u
+xcdt t7 0 cap_cmim w=15.80u l=15.80u
+
+* replica side, both capacitors to vss as in the replica ladder
+vrefsrc srcref 0 dc {vref}
+xrr1 srcref nr1 0 rhigh w=2.6u l=7.52u
+xrr2 nr1 nr2 0 rhigh w=2.6u l=7.52u
+xrr3 nr2 nr3 0 rhigh w=2.6u l=7.52u
+xrr4 nr3 nr4 0 rhigh w=2.6u l=7.52u
+xrr5 nr4 nr5 0 rhigh w=2.6u l=7.52u
+xrr6 nr5 nr6 0 rhigh w=2.6u l=7.52u
+xrr7 nr6 nr7 0 rhigh w=2.6u l=7.52u
+xrr8 nr7 nr8 0 rhigh w=2.6u l=7.52u
+xrr9 nr8 nr9 0 rhigh w=2.6u l=7.52u
+xrr10 nr9 nr10 0 rhigh w=2.6u l=7.52u
+xrr11 nr10 nr11 0 rhigh w=2.6u l=7.52u
+xrr12 nr11 nr12 0 rhigh w=2.6u l=7.52u
+xrr13 nr12 nr13 0 rhigh w=2.6u l=7.52u
+xrr14 nr13 r7 0 rhigh w=2.6u l=7.52u
+xcur r7 0 cap_cmim w=9.73u l=9.73u
+xcdr r7 0 cap_cmim w=15.80u l=15.80u
+
+* unselected gates on a tap-like node at each source level; straight on the ideal source, one
+* mismatch sample stopped with a timestep too small on that source's branch
+xrtoff srctap tapoff 0 rhigh w=2.6u l=7.52u
+xctoff tapoff 0 cap_cmim w=18u l=18u
+xrroff srcref refoff 0 rhigh w=2.6u l=7.52u
+xcroff refoff 0 cap_cmim w=18u l=18u
+
+* en7 from a kit buffer, the others held low by one
+vsel selin 0 dc {vdd}
+xsel en7 selin vbuf 0 sg13g2_buf_1
+xoff enoff 0 vbuf 0 sg13g2_buf_1
+xmux tapoff tapoff tapoff tapoff tapoff tapoff tapoff t7 refoff refoff refoff refoff refoff refoff refoff r7
++ enoff enoff enoff enoff enoff enoff enoff en7 inn inp vdd 0 tapmux
 
 xdut inp inn clk outp outn vdd 0 latch
 xcap outn outp flag vdd 0 capture

@@ -5,30 +5,63 @@ trip: rail trip point of every code against its nominal threshold
 
 .control
 set num_threads=1
-save v(flag) v(xdut.tap) v(xdut.ref)
+save v(flag) v(vdd) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 
 setplot const
 let s_nominal = 1 + 0.15/7*vector(8)
-let s_ratio = 0.3/s_nominal
 let s_trip = vector(8)*0
 let s_failed = 0
 
-* code 0 over +-64 mv, the rest within +-12.8 mv of code 0 scaled by the ratio, all to 0.1 mv or finer.
-* the window is that wide because ladder ratio mismatch alone can move one code about 7 mv from code 0 at 3 sigma.
+* tap ratios of this sample's own ladder
+alter vrail dc = 1.1
+alter vdrv dc = 1.1
+op
+let s_tap_ratio = v(xdut.t0)/v(vdd)
+set s_ratio0 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t1)/v(vdd)
+set s_ratio1 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t2)/v(vdd)
+set s_ratio2 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t3)/v(vdd)
+set s_ratio3 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t4)/v(vdd)
+set s_ratio4 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t5)/v(vdd)
+set s_ratio5 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t6)/v(vdd)
+set s_ratio6 = "$&s_tap_ratio"
+let s_tap_ratio = v(xdut.t7)/v(vdd)
+set s_ratio7 = "$&s_tap_ratio"
+destroy all
+setplot const
+let s_ratio = vector(8)
+let s_ratio[0] = $s_ratio0
+let s_ratio[1] = $s_ratio1
+let s_ratio[2] = $s_ratio2
+let s_ratio[3] = $s_ratio3
+let s_ratio[4] = $s_ratio4
+let s_ratio[5] = $s_ratio5
+let s_ratio[6] = $s_ratio6
+let s_ratio[7] = $s_ratio7
+
+* code 0 over +-64 mv, the rest within +-12.8 mv of code 0 scaled by the tap ratios, all to 0.1 mv
+* or finer. each code starts from its own operating point.
 let s_code = 0
 while s_code lt 8
   alter ven$&s_code dc = 1.2
   if s_code eq 0
     let s_low = s_nominal[0] - 0.064
     let s_high = s_nominal[0] + 0.064
-    let s_steps = 11
+    let s_coarse = 5
+    let s_fine = 6
   else
     let s_guess = s_trip[0]*s_ratio[0]/s_ratio[s_code]
     let s_low = s_guess - 0.0128
     let s_high = s_guess + 0.0128
-    let s_steps = 8
+    let s_coarse = 3
+    let s_fine = 6
   end
-.include benches/ctl/search.ctl
+.include benches/ctl/two_pass_search.ctl
   let s_trip[s_code] = s_found
   if s_converged eq 0
     let s_failed = 1
@@ -38,25 +71,6 @@ while s_code lt 8
   let s_code = s_code + 1
 end
 
-* kick residual at code 7: tap - ref just before the third decision, clock running against clock stopped
-alter ven7 dc = 1.2
-let s_rail = s_trip[7]
-alter vrail dc = $&s_rail
-alter vdrv dc = $&s_rail
-tran 0.5n 45n
-let s_diff = v(xdut.tap) - v(xdut.ref)
-meas tran s_running find s_diff at=44.9n > /dev/null
-set s_kick_running = "$&s_running"
-destroy all
-alter @vclk[pulse] = [ 1.2 1.2 5n 100p 100p 9.9n 20n ]
-tran 0.5n 45n
-let s_diff = v(xdut.tap) - v(xdut.ref)
-meas tran s_stopped find s_diff at=44.9n > /dev/null
-set s_kick_stopped = "$&s_stopped"
-destroy all
-setplot const
-let s_kick = abs($s_kick_running - $s_kick_stopped)/s_ratio[7]*1000
-
 if s_failed
   echo "trip search did not converge for every code, so no figure is printed"
 else
@@ -65,7 +79,6 @@ else
   let s_error_min = vecmin(s_error)
   echo "trip_err_max_mv = $&s_error_max"
   echo "trip_err_min_mv = $&s_error_min"
-  echo "kick_residual_mv = $&s_kick"
 end
 .endc
 .end

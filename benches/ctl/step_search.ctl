@@ -1,0 +1,58 @@
+* bisection of the rail between s_low and s_high in s_steps decisions of one transient
+* the first decision (15 ns) only settles; decision k falls at 35.1 ns + 20 ns k and its flag is read
+* at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the reset phase.
+* the search state lives in shell variables, because a vector set while the transient's plot is
+* current would vanish with that plot.
+set s_low_level = "$&s_low"
+set s_high_level = "$&s_high"
+let s_step_count = s_steps
+set s_step_total = "$&s_step_count"
+let s_rail = (s_low + s_high)/2
+set s_rail_level = "$&s_rail"
+alter vrail dc = $s_rail_level
+alter vdrv dc = $s_rail_level
+
+delete all
+let s_step = 0
+while s_step lt s_steps - 1
+  let s_stop_time = 44.5n + 20n*s_step
+  stop when time = $&s_stop_time
+  let s_step = s_step + 1
+end
+let s_end_time = 44.5n + 20n*(s_steps - 1)
+set s_step_now = 0
+tran 0.5n $&s_end_time
+
+* one bisection step a stop
+while $s_step_now lt $s_step_total
+  let s_read = v(flag)[length(v(flag)) - 1]
+  if s_read gt $s_rail_level/2
+    set s_low_level = "$s_rail_level"
+  else
+    set s_high_level = "$s_rail_level"
+  end
+  let s_next = $s_step_now + 1
+  set s_step_now = "$&s_next"
+  if $s_step_now lt $s_step_total
+    let s_next = ($s_low_level + $s_high_level)/2
+    set s_rail_level = "$&s_next"
+    alter vrail dc = $s_rail_level
+    alter vdrv dc = $s_rail_level
+    resume
+  end
+end
+delete all
+destroy all
+setplot const
+
+* a result pinned at either end of the window was never bracketed
+let s_found = ($s_low_level + $s_high_level)/2
+let s_found_low = $s_low_level
+let s_found_high = $s_high_level
+let s_converged = 1
+if (s_found - s_low) lt 0.0002
+  let s_converged = 0
+end
+if (s_high - s_found) lt 0.0002
+  let s_converged = 0
+end
