@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began. Each finding
-below was shown with a failing case worked by hand. The fixes went into the plan, no limit
-was eased, and every finding is now covered by a bench or a record in this project.
+below came with a failing case, worked through by calculation from the kit's model cards and
+the reference design "StrongARM latch comparator, PMOS input", or by reading the charge paths
+and the test sequence. No simulation was run in the review. The fixes went into the plan, no
+limit was eased, and each finding is tied to the bench or record named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +97,213 @@ A second reading of the plan added the case below.
        ``sweep_thresholds`` row, which allows no sweep flag against its nominal threshold.
        A schematic run with the bus reversed in a scratch copy of the top, at tt and with the
        rail between codes 1 and 2, gave four such flags and a code error of 4.
+
+Layout, model and planted faults
+--------------------------------
+
+The sections of the plan on layout, the model and the planted faults, with the changed bench and
+budget rows, were read later against the whole design and the figures of the first schematic
+landing. The cases were worked from those figures, and no simulation was run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A latch layout held only to 2 % capacitance matching. An imbalance d on x1 and x2
+       gives about d times the node voltage over the integrated gain of offset, 4.9 mV at
+       tt and 12 mV at fast for 2 %, which is 46 mV at the rail for code 7.
+     - serious
+     - The second half of the latch is the exact mirror of the first, drawn by the
+       script, and the layout is judged by its extracted nominal offset.
+     - ``offset_nominal`` row (at most 0.5 mV at every corner) on the ``offset`` bench's
+       nominal run, extracted
+   * - D2
+     - One transient per search saves little, since an operating point costs almost
+       nothing. At 145 cycles a run, extracted, the trip rows alone take about 12,600
+       core-seconds and CI stays over 45 minutes.
+     - serious
+     - One decision a step after one settling decision a code, about 90 cycles a run, and
+       test_code first in the row order so that its long runs start first.
+     - CI time and seconds per cycle in the README
+   * - D3
+     - The fault meant to move a model figure. A drawn ladder that does not follow the
+       generator leaves the extracted ladder unchanged, and a model compared with the same
+       faulty transistors does not move.
+     - serious
+     - The ladder's layout script places from the generator's counts, and the fault's
+       build reruns both. A second fault entry fails the model's own trip-error row.
+     - the two fault entries with the model
+   * - D4
+     - The tail row fails at fast by the first landing's gains (1.10 against 1.15).
+     - serious
+     - A longer or stacked tail is tried against the slow decision time. A fast corner that
+       no size mends stays a recorded miss with its figure.
+     - ``tail`` bench at every corner, and the attempts in the design failures
+   * - D5
+     - One transient per search carries the ladder's slow mode from code to code. The kick
+       residual read two cycles after an operating point sees a seventh to a tenth of its
+       steady value.
+     - minor
+     - Each code starts from its own operating point, and the kick residual has its own
+       nominal bench read after 60 cycles.
+     - ``kick`` bench, and the comparison of the searches below
+   * - D6
+     - The ladder placement "1, 95, 2, 94" can be read as array contents instead of
+       positions, which leaves 2 to 3 mV per 1 % of gradient.
+     - minor
+     - Chain unit i goes alternately to the free position nearest each end, and the script
+       prints each tap's centroid offset.
+     - the ladder script's printout in ``make layout``
+   * - D7
+     - A .noise run has no operating point for integration, because with clk low a .op
+       regenerates or sits metastable. The logic bench has no corner, so it cannot take the
+       model bench's parameters.
+     - minor
+     - The noise bench biases the pair and tail with both drains held at the
+       mid-integration voltage, and the logic bench's model uses ideal parameters.
+     - ``noise`` and ``logic`` benches
+
+Repairs after the first landing
+-------------------------------
+
+The first landing was read against the plan, and the cases below were found. Each is repaired
+and tied to a bench or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The offset bench fed the latch from narrow rhigh networks that the core does not have.
+       The same latch from low-impedance sources gave 2.24 mV sigma against the bench's
+       3.65 mV (30 samples, tt).
+     - serious
+     - The latch is fed through the real tap mux from networks equal to tap 7's source
+       (14 ladder units and its compensation capacitors on each side).
+     - ``offset`` bench, with the old figure and its cause in the design failures
+   * - L2
+     - The kick residual was read at the end of an evaluation phase, two cycles after an
+       operating point.
+     - serious
+     - The ``kick`` bench reads tap - ref just before the falling edge after 60 cycles,
+       against a clock held in reset over the same time.
+     - ``kick_residual`` row
+   * - L3
+     - The latency bench ran the core with static enable drivers, while the specification
+       shows droop latency on the whole circuit.
+     - serious
+     - The bench runs the whole monitor with its logic in normal mode, sel at code 0.
+     - ``droop_latency`` row
+   * - L4
+     - The tail bench read the gain after the cross-coupled devices conduct, which is not
+       what the narrow tail is for.
+     - serious
+     - The bench measures the offset shift for 10 mV in series with one cross-coupled gate
+       (s3, s5), design tail against an 8 um tail, at every corner.
+     - ``tail`` bench and its own row
+   * - L5
+     - The trip search was two thirds of the CI time.
+     - serious
+     - Each code starts from its own operating point. A coarse pass and a fine pass each run
+       in one transient, one decision a step, with the rail altered between steps, and
+       codes 1 to 7 are centred on code 0 scaled by the ladder's own tap ratios.
+     - the comparison of the searches below, and the CI time in the README
+   * - L6
+     - This document said that the findings were worked by hand.
+     - minor
+     - The introduction says how they were worked.
+     - this document
+
+Trip search against the first landing's
+---------------------------------------
+
+The trip search of the first landing ran every step from a fresh operating point and counted a
+step as tripped when either of two decisions flagged. The present search (repair L5) was run
+against it once, nominal and on the schematic, with ``signoff sim signoff/ledtrip.toml trip
+--corner tt --samples 0`` and the same at slow, on both versions of the bench. Trip points are
+in volts, differences in millivolts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, first landing
+     - tt, present
+     - Difference
+     - slow, first landing
+     - slow, present
+     - Difference
+   * - 0
+     - 1.00084
+     - 1.00073
+     - -0.11
+     - 1.00091
+     - 1.00073
+     - -0.18
+   * - 1
+     - 1.01954
+     - 1.01942
+     - -0.12
+     - 1.01960
+     - 1.01934
+     - -0.26
+   * - 2
+     - 1.04389
+     - 1.04377
+     - -0.12
+     - 1.04385
+     - 1.04377
+     - -0.08
+   * - 3
+     - 1.06413
+     - 1.06410
+     - -0.03
+     - 1.06420
+     - 1.06410
+     - -0.10
+   * - 4
+     - 1.08528
+     - 1.08524
+     - -0.04
+     - 1.08535
+     - 1.08524
+     - -0.11
+   * - 5
+     - 1.10733
+     - 1.10732
+     - -0.01
+     - 1.10730
+     - 1.10724
+     - -0.06
+   * - 6
+     - 1.13027
+     - 1.13022
+     - -0.05
+     - 1.13024
+     - 1.13022
+     - -0.02
+   * - 7
+     - 1.15012
+     - 1.14998
+     - -0.14
+     - 1.15009
+     - 1.15006
+     - -0.03
+
+The present search reads lower at all 16 points, by 0.08 mV on average at tt and 0.10 mV at
+slow. Each search resolves about 0.1 mV. The earlier one counted a step as tripped when either
+of its two decisions flagged, which leans towards tripping, and the present one decides once a
+step with the kick residual building up over the pass. Neither cause was separated by a run.
+Code 1 at slow differs by 0.26 mV, which misses the aim of 0.2 mV for this comparison, and the
+miss stays on the pending list.

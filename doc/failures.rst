@@ -37,6 +37,15 @@ Ladder search chose a large area
 Latch
 -----
 
+Offset bench fed from sources the core does not have
+   The first offset bench drove the latch straight from one 86 um long rhigh unit and a 7 um
+   one on each side, with no tap mux. It gave 3.65 mV sigma (30 samples, tt, schematic), while
+   the same latch from low-impedance sources gave 2.24 mV. The mismatch of those narrow bench
+   resistors, not the core's, turned the common-mode kick into most of the difference. The
+   bench now feeds the latch through the real tap mux from networks equal to tap 7's source
+   (14 ladder units and tap 7's two compensation capacitors on each side) and gives 2.35 mV
+   sigma (30 samples, tt, schematic, ``signoff sim signoff/ledtrip.toml offset --corner tt``).
+
 Offset of 9 to 14 mV sigma with narrow source resistors
    When clk falls, the common source rises from about 0.4 V to 0.95 V in 0.2 ns and kicks both
    gates up by about 170 mV common mode. With 0.5 um wide rhigh units as the source impedance,
@@ -135,6 +144,20 @@ Own row on a rail-driven deck without a reason
    The first CI run stopped with an error on the kick residual row, because the trip deck
    searches the rail and never uses the corner's supply. Rows on such decks must say so, so
    the row now carries the same reason as the trip rows.
+
+Offset sample stopped on its ideal source
+   With the seven unselected gates of each side tied straight to the bench's ideal sources, one
+   of 30 mismatch samples at tt stopped with a timestep too small on the reference source's
+   branch, so the whole row had no figure. Each side's unselected gates now sit on a tap-like
+   node behind one ladder unit and a MIM capacitor, as they do on the ladder.
+
+Single-transient trip search read code 0 low
+   The first search with all its steps in one transient read code 0 0.18 mV (tt) and 0.25 mV
+   (slow) below the earlier search with a fresh operating point a step. A rail step leaves
+   about 1 % of itself on the taps for the ladder's slow time constant of about 250 ns, and the
+   first steps of code 0 are 32 to 64 mV. The search now runs a coarse pass and a fine pass,
+   each in its own transient from its own operating point, with the fine window 1 mV wider
+   each way than the coarse bracket.
 
 Bench order does not set the run order
    The testmode bench was moved to the head of the configuration so that its three long runs
