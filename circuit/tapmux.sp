@@ -69,16 +69,4 @@ xmt7n t7 en7 tap vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmt7p t7 enb7 tap vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr7n r7 en7 ref vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr7p r7 enb7 ref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire loads
-xcwt tap vss cparasitic c=10f
-xcwr ref vss cparasitic c=10f
-xcwb0 enb0 vss cparasitic c=1f
-xcwb1 enb1 vss cparasitic c=1f
-xcwb2 enb2 vss cparasitic c=1f
-xcwb3 enb3 vss cparasitic c=1f
-xcwb4 enb4 vss cparasitic c=1f
-xcwb5 enb5 vss cparasitic c=1f
-xcwb6 enb6 vss cparasitic c=1f
-xcwb7 enb7 vss cparasitic c=1f
 .ends tapmux

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+pycells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [pycells, os.path.join(pycells, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+CODES = 8
+SLICE = 4.4
+WIDTH = CODES * SLICE
+
+# rows, bottom of each active area
+Y_NMOS = 1.6
+Y_PMOS = 6.3
+
+# x of the active area of each device in a slice; the ref gate mirrors the tap gate about the centre
+X_TAP = 0.5
+X_REF = SLICE - X_TAP - 0.81
+X_INV = SLICE / 2 - 0.66
+
+# buses on metal3, symmetric about the middle of the nmos row
+Y_TAP_BUS = 3.0
+Y_REF_BUS = 4.2
+
+# gate contact rows below the nmos and above the pmos
+Y_EN = Y_NMOS - 0.34
+Y_ENB = Y_PMOS + 1.0 + 0.34
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tapmux")
+
+ACTIV = layout.layer(1, 0)
+POLY = layout.layer(5, 0)
+CONT = layout.layer(6, 0)
+NWELL = layout.layer(31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
+VIA = {1: (19, 0), 2: (29, 0)}
+
+
+def rect(layer, x1, y1, x2, y2, cell=top):
+    cell.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
+
+
+def metal(level, x1, y1, x2, y2):
+    rect(layout.layer(*METAL[level]), x1, y1, x2, y2)
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via(level, x, y):
+    square(layout.layer(*VIA[level]), x, y, 0.095)
+    square(layout.layer(*METAL[level]), x, y, 0.155)
+    square(layout.layer(*METAL[level + 1]), x, y, 0.145)
+
+
+def gate_contact(x, y):
+    square(POLY, x, y, 0.15)
+    square(CONT, x, y, 0.08)
+    square(layout.layer(*METAL[1]), x, y, 0.155)
+
+
+def pin(level, x1, y1, x2, y2, name):
+    number = METAL[level][0]
+    rect(layout.layer(number, 2), x1, y1, x2, y2)
+    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+# kit devices, one variant each
+def device(name, params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+nmos_gate = device("nmos", {"w": "4u", "l": "0.13u", "ng": 1})
+pmos_gate = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
+nmos_inv = device("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1})
+pmos_inv = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
+ptap = device("ptap1", {"w": "0.78u", "l": "0.78u"})
+ntap = device("ntap1", {"w": "1u", "l": "0.78u"})
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+# rails, wells and buses along the row
+metal(1, 0, 0, WIDTH, 0.8)
+metal(1, 0, 8.05, WIDTH, 8.85)
+rect(NWELL, 0, 5.95, WIDTH, 9.2)
+metal(3, 0.2, Y_TAP_BUS - 0.15, WIDTH - 0.2, Y_TAP_BUS + 0.15)
+metal(3, 0.2, Y_REF_BUS - 0.15, WIDTH - 0.2, Y_REF_BUS + 0.15)
+pin(1, 0.2, 0.2, 0.6, 0.6, "vss")
+pin(1, 0.2, 8.25, 0.6, 8.65, "vdd")
+pin(3, 0.2, Y_TAP_BUS - 0.15, 0.6, Y_TAP_BUS + 0.15, "tap")
+pin(3, 0.2, Y_REF_BUS - 0.15, 0.6, Y_REF_BUS + 0.15, "ref")
+
+for code in range(CODES):
+    x0 = code * SLICE
+
+    # body ties
+    place(ptap, x0 + SLICE / 2 - 0.39, 0.01)
+    place(ntap, x0 + SLICE / 2 - 0.5, 8.06)
+
+    # transmission gates, tap side and its mirror on the ref side
+    for x_gate, outer, inner in ((X_TAP, 0.15, 0.66), (X_REF, 0.66, 0.15)):
+        xg = x0 + x_gate
+        place(nmos_gate, xg, Y_NMOS)
+        place(pmos_gate, xg, Y_PMOS)
+        for strip in (0.07, 0.58):
+            metal(1, xg + strip, Y_NMOS, xg + strip + 0.16, Y_PMOS + 1.0)
+        gate_contact(xg + 0.405, Y_EN)
+        rect(POLY, xg + 0.34, Y_EN, xg + 0.47, Y_NMOS)
+        via(1, xg + 0.405, Y_EN)
+        gate_contact(xg + 0.405, Y_ENB)
+        rect(POLY, xg + 0.34, Y_PMOS + 1.0, xg + 0.47, Y_ENB)
+        via(1, xg + 0.405, Y_ENB)
+
+    # tap and ref strips up to their buses
+    x_tap = x0 + X_TAP + 0.66
+    x_ref = x0 + X_REF + 0.15
+    for x, y in ((x_tap, Y_TAP_BUS), (x_ref, Y_REF_BUS)):
+        via(1, x, y)
+        square(layout.layer(*METAL[2]), x, y, 0.2)
+        via(2, x, y)
+
+    # inverter, drain strip on the slice's centre line
+    # every other inverter is mirrored, so its source strip and gate poly sit beside the tap strip in
+    # half the slices and beside the ref strip in the other half, which keeps the two loads equal
+    flip = code % 2
+
+    def span(x1, x2):
+        if flip:
+            x1, x2 = SLICE - x2, SLICE - x1
+        return x0 + x1, x0 + x2
+
+    def inverter_rect(layer, x1, y1, x2, y2):
+        left, right = span(X_INV + x1, X_INV + x2)
+        rect(layer, left, y1, right, y2)
+
+    left, _ = span(X_INV, X_INV + 0.81)
+    place(nmos_inv, left, Y_NMOS)
+    place(pmos_inv, left, Y_PMOS)
+    inverter_rect(POLY, 0.34, Y_EN - 0.15, 0.47, Y_PMOS + 1.18)
+    inverter_rect(POLY, 0.34, Y_EN - 0.15, 0.66, Y_EN + 0.15)
+    inverter_rect(layout.layer(*METAL[1]), 0.58, Y_NMOS, 0.74, Y_ENB)
+    inverter_rect(layout.layer(*METAL[1]), 0.07, 0.8, 0.23, Y_NMOS)
+    inverter_rect(layout.layer(*METAL[1]), 0.07, Y_PMOS + 1.0, 0.23, 8.05)
+    xd = x0 + SLICE / 2
+    gate_contact(xd, Y_EN)
+    via(1, xd, Y_EN)
+    via(1, xd, Y_ENB)
+
+    # enable and its complement across the slice
+    metal(2, x0 + X_TAP + 0.21, Y_EN - 0.17, x0 + X_REF + 0.6, Y_EN + 0.17)
+    metal(2, x0 + X_TAP + 0.21, Y_ENB - 0.17, x0 + X_REF + 0.6, Y_ENB + 0.17)
+
+    # ports of the slice
+    pin(2, xd - 0.15, Y_EN - 0.17, xd + 0.15, Y_EN + 0.17, f"en{code}")
+    pin(1, x0 + X_TAP + 0.07, 4.6, x0 + X_TAP + 0.23, 5.2, f"t{code}")
+    pin(1, x0 + X_REF + 0.58, 4.6, x0 + X_REF + 0.74, 5.2, f"r{code}")
+
+parser = argparse.ArgumentParser()
+parser.add_argument("-o", "--output", required=True)
+args = parser.parse_args()
+os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+layout.write(args.output)
+bbox = top.dbbox()
+print(f"tapmux {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
