@@ -64,11 +64,9 @@ iref 0 ref pwl(0 0 162n 0 162.1n 1u 168n 1u 168.1n -1u 174n -1u 174.1n 0 177n 0 
 .control
 set num_threads=1
 save v(tap) v(ref) v(t0) v(r0) v(t1) v(r1) v(t2) v(r2) v(t3) v(r3) v(t4) v(r4) v(t5) v(r5) v(t6) v(r6) v(t7) v(r7) i(vit0) i(vir0) i(vit1) i(vir1) i(vit2) i(vir2) i(vit3) i(vir3) i(vit4) i(vir4) i(vit5) i(vir5) i(vit6) i(vir6) i(vit7) i(vir7)
-save @n.xmux.xmt0n.nsg13_lv_nmos[ids] @n.xmux.xmt0p.nsg13_lv_pmos[ids] @n.xmux.xmt1n.nsg13_lv_nmos[ids] @n.xmux.xmt1p.nsg13_lv_pmos[ids] @n.xmux.xmt2n.nsg13_lv_nmos[ids] @n.xmux.xmt2p.nsg13_lv_pmos[ids] @n.xmux.xmt3n.nsg13_lv_nmos[ids] @n.xmux.xmt3p.nsg13_lv_pmos[ids] @n.xmux.xmt4n.nsg13_lv_nmos[ids] @n.xmux.xmt4p.nsg13_lv_pmos[ids] @n.xmux.xmt5n.nsg13_lv_nmos[ids] @n.xmux.xmt5p.nsg13_lv_pmos[ids] @n.xmux.xmt6n.nsg13_lv_nmos[ids] @n.xmux.xmt6p.nsg13_lv_pmos[ids] @n.xmux.xmt7n.nsg13_lv_nmos[ids] @n.xmux.xmt7p.nsg13_lv_pmos[ids]
 tran 0.1n 280n
 
 let ron_worst = 0
-let leak_worst = 0
 let pin_worst = 0
 let missing = 0
 foreach c 0 1 2 3 4 5 6 7
@@ -105,26 +103,18 @@ foreach c 0 1 2 3 4 5 6 7
     end
   end
 
-  * channel current of the seven off gates, drain on the ladder side
-  let leak = 0
+  * current into the seven unselected pins, junctions included
   let pin = 0
   foreach u 0 1 2 3 4 5 6 7
     if $u ne $c
-      let ich = @n.xmux.xmt{$u}n.nsg13_lv_nmos[ids] + @n.xmux.xmt{$u}p.nsg13_lv_pmos[ids]
-      let il = -1e30
       let ip = -1e30
-      meas tran il find ich at=$&tlk
       meas tran ip find i(vit$u) at=$&tlk
-      if il < -1e29 | ip < -1e29
+      if ip < -1e29
         let missing = missing + 1
       else
-        let leak = leak + abs(il)
         let pin = pin + abs(ip)
       end
     end
-  end
-  if leak > leak_worst
-    let leak_worst = leak
   end
   if pin > pin_worst
     let pin_worst = pin
@@ -135,9 +125,7 @@ if missing > 0
   echo "error: $&missing measures did not run"
 else
   let ron_kohm = ron_worst/1e3
-  let leak_na = leak_worst*1e9
   echo "ron_kohm = $&ron_kohm"
-  echo "leak_na = $&leak_na"
   * unselected pin currents with their own junctions, which the replica pins match
   let pin_leak_na = pin_worst*1e9
   echo "pin_leak_na = $&pin_leak_na"
