@@ -71,8 +71,9 @@ vir7 lr7 r7 0
 
 xmux t0 t1 t2 t3 t4 t5 t6 t7 r0 r1 r2 r3 r4 r5 r6 r7 en0 en1 en2 en3 en4 en5 en6 en7 tap ref vdd vss tapmux
 
-* latch input estimate on each output: a pmos of the input pair's size (10u/0.4u) with its channel
-* on at the integration bias, and the top level's 3 ff of wiring
+* latch input estimate on each output: a pmos of the input pair's size (10u/0.4u) with source, drain
+* and body on vdd, so that its channel is on as while the pair integrates, and the top level's 3 ff
+* of wiring
 xltap vdd tap vdd vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xlref vdd ref vdd vdd sg13_lv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcwtap tap vss cparasitic c=3f

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 WIDTH = 7.2
 PITCH = 1.4
 
-# nmos tops and pmos bottoms are aligned; the gap between them carries the gate contacts and q, qb
+# nmos tops and pmos bottoms aligned, with the gate contacts and the q and qb tracks in the gap
 Y_NMOS_TOP = 2.6
 Y_PMOS = 4.2
 Y_Q = 3.1
@@ -25,6 +25,10 @@ Y_VDD = 6.6
 LEFT = 0.15
 RIGHT = 0.66
 FINGER = (0.34, 0.47)
+
+parser = argparse.ArgumentParser()
+parser.add_argument("-o", "--output", required=True)
+args = parser.parse_args()
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -60,10 +64,9 @@ def strip(x, y1, y2):
     metal(1, x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
 
 
-def pin(x1, y1, x2, y2, name, level=1):
-    number = METAL[level][0]
-    rect(layout.layer(number, 2), x1, y1, x2, y2)
-    top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+def pin(x1, y1, x2, y2, name):
+    rect(layout.layer(8, 2), x1, y1, x2, y2)
+    top.shapes(layout.layer(8, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def device(name, width):
@@ -125,7 +128,7 @@ for a, b in ((x[0] + LEFT, x[1] + LEFT), (x[2] + RIGHT, x[3] + LEFT)):
     strip(b, bottoms[0], Y_LOW - 0.1)
     metal(1, a - 0.08, Y_LOW - 0.1, b + 0.08, Y_LOW + 0.1)
 
-# q: mn1 and mp1 drains, mp2 drain above the row, gate of column c on metal2
+# q: mn1 and mp1 drains, mp2 drain above the row, mn4 and mp4 gates on metal2
 strip(x[0] + RIGHT, Y_NMOS_TOP, Y_PMOS)
 strip(x[0] + RIGHT, tops[0], Y_HIGH + 0.1)
 strip(x[1] + LEFT, tops[1], Y_HIGH + 0.1)
@@ -134,7 +137,7 @@ via(x[0] + RIGHT, Y_Q)
 via(x[2] + 0.405, Y_Q)
 metal(2, x[0] + RIGHT - 0.155, Y_Q - 0.17, x[2] + 0.405 + 0.155, Y_Q + 0.17)
 
-# qb: mn3 and mp3 drains, mp4 drain, gates of columns b and e on metal2
+# qb: mn3 and mp3 drains, mp4 drain, gates of mn2, mp2, mn5 and mp5 on metal2
 strip(x[3] + RIGHT, Y_NMOS_TOP, Y_PMOS)
 strip(x[2] + RIGHT, Y_QB, Y_PMOS)
 for xv in (x[1] + 0.405, x[2] + RIGHT, x[3] + RIGHT, x[4] + LEFT):
@@ -151,9 +154,6 @@ pin(x[4] + RIGHT - 0.08, Y_Q, x[4] + RIGHT + 0.08, Y_QB, "flag")
 pin(0.2, 0.2, 0.6, 0.6, "vss")
 pin(0.2, Y_VDD + 0.2, 0.6, Y_VDD + 0.6, "vdd")
 
-parser = argparse.ArgumentParser()
-parser.add_argument("-o", "--output", required=True)
-args = parser.parse_args()
 os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
 layout.write(args.output)
 bbox = top.dbbox()

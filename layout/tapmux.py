@@ -17,7 +17,7 @@ WIDTH = CODES * SLICE
 Y_NMOS = 1.6
 Y_PMOS = 6.3
 
-# x of the active area of each device in a slice; the ref gate mirrors the tap gate about the centre
+# left edge of each active area in a slice, with the ref gate mirrored from the tap gate
 X_TAP = 0.5
 X_REF = SLICE - X_TAP - 0.81
 X_INV = SLICE / 2 - 0.66
@@ -30,11 +30,14 @@ Y_REF_BUS = 4.2
 Y_EN = Y_NMOS - 0.34
 Y_ENB = Y_PMOS + 1.0 + 0.34
 
+parser = argparse.ArgumentParser()
+parser.add_argument("-o", "--output", required=True)
+args = parser.parse_args()
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tapmux")
 
-ACTIV = layout.layer(1, 0)
 POLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 NWELL = layout.layer(31, 0)
@@ -42,8 +45,8 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
 VIA = {1: (19, 0), 2: (29, 0)}
 
 
-def rect(layer, x1, y1, x2, y2, cell=top):
-    cell.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(db.DBox(x1, y1, x2, y2))
 
 
 def metal(level, x1, y1, x2, y2):
@@ -72,21 +75,21 @@ def pin(level, x1, y1, x2, y2, name):
     top.shapes(layout.layer(number, 25)).insert(db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-# kit devices, one variant each
 def device(name, params):
     return layout.create_cell(name, "SG13_dev", params)
 
 
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+# kit devices, one variant each
 nmos_gate = device("nmos", {"w": "4u", "l": "0.13u", "ng": 1})
 pmos_gate = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
 nmos_inv = device("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1})
 pmos_inv = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
 ptap = device("ptap1", {"w": "0.78u", "l": "0.78u"})
 ntap = device("ntap1", {"w": "1u", "l": "0.78u"})
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
 # rails, wells and buses along the row
@@ -108,7 +111,7 @@ for code in range(CODES):
     place(ntap, x0 + SLICE / 2 - 0.5, 8.06)
 
     # transmission gates, tap side and its mirror on the ref side
-    for x_gate, outer, inner in ((X_TAP, 0.15, 0.66), (X_REF, 0.66, 0.15)):
+    for x_gate in (X_TAP, X_REF):
         xg = x0 + x_gate
         place(nmos_gate, xg, Y_NMOS)
         place(pmos_gate, xg, Y_PMOS)
@@ -165,9 +168,6 @@ for code in range(CODES):
     pin(1, x0 + X_TAP + 0.07, 4.6, x0 + X_TAP + 0.23, 5.2, f"t{code}")
     pin(1, x0 + X_REF + 0.58, 4.6, x0 + X_REF + 0.74, 5.2, f"r{code}")
 
-parser = argparse.ArgumentParser()
-parser.add_argument("-o", "--output", required=True)
-args = parser.parse_args()
 os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
 layout.write(args.output)
 bbox = top.dbbox()
