@@ -29,7 +29,8 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 
-# rule LU.b: every part of an N+ area outside an N-well lies within 20 um of a substrate tie.
+# LU.b (SG13G2 layout rules, section 7.2): every part of an N+ area outside an N-well lies within
+# 20 um of a substrate tie.
 # As in the deck's general derivations, an N+ area is Activ without pSD or nSD:block, and a
 # substrate tie is Activ with pSD. Both count only in the p-well, which is everything outside
 # NWell and PWell:block.
@@ -49,7 +50,7 @@ class SpacingRule:
     run_above: float
 
 
-# wide-line spacing, SG13G2 layout rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR
+# wide-line spacing, SG13G2 layout rules, sections 5.16 (M1.e, M1.f), 5.17 (Mn.e, Mn.f) and 5.25 (TM2.bR)
 SPACING_RULES = [SpacingRule("M1.e", "Metal1", 0.22, 0.3, 1.0), SpacingRule("M1.f", "Metal1", 0.6, 10.0, 10.0)]
 for level in range(2, 6):
     SPACING_RULES += [
