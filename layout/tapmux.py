@@ -22,9 +22,10 @@ X_TAP = 0.5
 X_REF = SLICE - X_TAP - 0.81
 X_INV = SLICE / 2 - 0.66
 
-# buses on metal3, symmetric about the middle of the nmos row
-Y_TAP_BUS = 3.0
-Y_REF_BUS = 4.2
+# buses on metal3 over the nmos row. the lower bus couples more to vss and less to vdd, and at
+# these heights the extracted wiring capacitances of tap and ref agree within 0.2 %
+Y_TAP_BUS = 3.6
+Y_REF_BUS = 4.8
 
 # gate contact rows below the nmos and above the pmos
 Y_EN = Y_NMOS - 0.34
@@ -86,8 +87,8 @@ def place(cell, x, y):
 # kit devices, one variant each
 nmos_gate = device("nmos", {"w": "4u", "l": "0.13u", "ng": 1})
 pmos_gate = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
-nmos_inv = device("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1})
-pmos_inv = device("pmos", {"w": "1u", "l": "0.13u", "ng": 1})
+nmos_inv = device("nmos", {"w": "0.6u", "l": "0.13u", "ng": 2})
+pmos_inv = device("pmos", {"w": "1u", "l": "0.13u", "ng": 2})
 ptap = device("ptap1", {"w": "0.78u", "l": "0.78u"})
 ntap = device("ntap1", {"w": "1u", "l": "0.78u"})
 
@@ -132,28 +133,18 @@ for code in range(CODES):
         square(layout.layer(*METAL[2]), x, y, 0.2)
         via(2, x, y)
 
-    # inverter, drain strip on the slice's centre line
-    # every other inverter is mirrored, so its source strip and gate poly sit beside the tap strip in
-    # half the slices and beside the ref strip in the other half, which keeps the two loads equal
-    flip = code % 2
-
-    def span(x1, x2):
-        if flip:
-            x1, x2 = SLICE - x2, SLICE - x1
-        return x0 + x1, x0 + x2
-
-    def inverter_rect(layer, x1, y1, x2, y2):
-        left, right = span(X_INV + x1, X_INV + x2)
-        rect(layer, left, y1, right, y2)
-
-    left, _ = span(X_INV, X_INV + 0.81)
-    place(nmos_inv, left, Y_NMOS)
-    place(pmos_inv, left, Y_PMOS)
-    inverter_rect(POLY, 0.34, Y_EN - 0.15, 0.47, Y_PMOS + 1.18)
-    inverter_rect(POLY, 0.34, Y_EN - 0.15, 0.66, Y_EN + 0.15)
-    inverter_rect(layout.layer(*METAL[1]), 0.58, Y_NMOS, 0.74, Y_ENB)
-    inverter_rect(layout.layer(*METAL[1]), 0.07, 0.8, 0.23, Y_NMOS)
-    inverter_rect(layout.layer(*METAL[1]), 0.07, Y_PMOS + 1.0, 0.23, 8.05)
+    # inverter in two fingers, drain on the slice's centre line and a source on either side, so that
+    # the tap and ref strips see the same neighbours
+    xi = x0 + X_INV
+    place(nmos_inv, xi, Y_NMOS)
+    place(pmos_inv, xi, Y_PMOS)
+    for finger in (0.34, 0.85):
+        rect(POLY, xi + finger, Y_EN - 0.15, xi + finger + 0.13, Y_PMOS + 0.68)
+    for source in (0.07, 1.09):
+        metal(1, xi + source, 0.8, xi + source + 0.16, Y_NMOS)
+        metal(1, xi + source, Y_PMOS + 0.5, xi + source + 0.16, 8.05)
+    rect(POLY, xi + 0.34, Y_EN - 0.15, xi + 0.98, Y_EN + 0.15)
+    metal(1, xi + 0.58, Y_NMOS, xi + 0.74, Y_ENB)
     xd = x0 + SLICE / 2
     gate_contact(xd, Y_EN)
     via(1, xd, Y_EN)
