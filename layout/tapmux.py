@@ -23,7 +23,7 @@ X_REF = SLICE - X_TAP - 0.81
 X_INV = SLICE / 2 - 0.66
 
 # buses on metal3 over the nmos row. the lower bus couples more to vss and less to vdd, and at
-# these heights the extracted wiring capacitances of tap and ref agree within 0.2 %
+# these heights signoff's extraction gives tap 11.79 fF and ref 11.77 fF of wiring
 Y_TAP_BUS = 3.6
 Y_REF_BUS = 4.8
 
