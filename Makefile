@@ -31,7 +31,7 @@ test-rtl: $(LOGIC_BUILD)/ledtrip_ctrl.v
 	python3 tests/rtl/run_bench.py $(LOGIC_BUILD)/ledtrip_ctrl.v
 
 # script tests, and the committed ladder against its generator
-.PHONY: all unit signoff test
+.PHONY: all unit signoff test rules picture
 all: logic
 
 unit:
@@ -44,4 +44,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: logic layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: unit test-rtl signoff
+# the project's own measurement of LU.b and the wide-line spacing on every drawn block
+rules: layout
+	python3 scripts/layout_rules.py $(GDS_BUILD)/*.gds
+
+# doc/layout.png, generated from the drawn blocks
+picture: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(GDS_BUILD)/*.gds -o doc/layout.png
+
+test: unit test-rtl rules signoff
+
+# each block's shortest bench once at the range crossings, outside CI; results go to doc/crossings.rst
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs
+CROSSING_BENCHES := tapmux decision offset mux_ron capture_delay
+
+.PHONY: crossings
+crossings: logic layout
+	mkdir -p build/crossings
+	@# one bench's corners in series, because a bench's runs share one folder under build/signoff
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
+	  'for corner in $(CROSSING_CORNERS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
+	  --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
+	@grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
