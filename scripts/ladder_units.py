@@ -468,11 +468,6 @@ def netlist(design, unit):
     for c, (side_up, side_dn) in enumerate(sides):
         out.append(f"xqu{c} r{c} vss cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
         out.append(f"xqd{c} r{c} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
-    out += ["", "* estimated wire loads"]
-    for c in range(CODES):
-        out.append(f"xcwt{c} t{c} vss cparasitic c={WIRE_TAP * 1e15:g}f")
-    for c in range(CODES):
-        out.append(f"xcwr{c} r{c} vss cparasitic c={WIRE_TAP * 1e15:g}f")
     out += [".ends ladder", ""]
     return "\n".join(out)
 
