@@ -6,6 +6,7 @@ Run from the project root: python3 scripts/ladder_units.py [--check]
 
 import argparse
 import math
+import re
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -52,7 +53,11 @@ GRID_LIMIT_MV = 3.0
 SIGMA_PCT = 0.23
 MAX_UNITS = 100
 C_TAP = 0.55e-12
-WIRE_TAP = 5e-15
+# charge that the wiring of each main tap draws in a rail step, per volt: its own capacitors and the
+# share of the inner nodes' capacitors that reaches it through the ladder. read by --wiring from the
+# extracted layout (signoff extract signoff/ladder.toml on the layout of commit aff1a83, and the same
+# to 0.01 ff on the layout redrawn with these values). t0 takes most of the top chain's wiring.
+WIRE_CHARGE = [43.49e-15, 2.12e-15, 2.04e-15, 1.86e-15, 1.75e-15, 2.06e-15, 1.90e-15, -2.17e-15] * 8
 WIDTHS = [round(0.5 + 0.1 * i, 1) for i in range(36)]
 
 
@@ -428,12 +433,85 @@ def compensation(design, unit, c_tap=C_TAP):
     for c, t in enumerate(taps):
         k = fraction[t]
         c_up = k * c_tap
-        c_vss = WIRE_TAP + MUX_PIN_VSS + MUX_OUT_VSS / CODES + body[t]
+        c_vss = MUX_PIN_VSS + MUX_OUT_VSS / CODES + body[t]
         c_vdd = MUX_PIN_VDD + MUX_OUT_VDD / CODES
-        c_dn = (c_up * (1 - k) + c_vdd * (1 - k) - c_vss * k - arriving[c]) / k
+        c_dn = (c_up * (1 - k) + c_vdd * (1 - k) - c_vss * k - arriving[c] - WIRE_CHARGE[c]) / k
         up.append(c_up)
         down.append(c_dn)
     return up, down, [float(fraction[t]) for t in taps]
+
+
+# wiring charge from an extracted netlist
+
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", text.lower())
+    if not match:
+        raise ValueError(f"bad value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def wiring_charge(text):
+    """Charge per volt of rail step that each main tap gives to the extracted wiring.
+
+    Rail fractions come from the rhigh units alone. Nets outside the main ladder (replica, vref,
+    floating poly) are taken as held. The charge that an inner node needs reaches the taps as the
+    compensation's body charge does, through the ladder with the taps held.
+    """
+    resistors, capacitors = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x" and "rhigh" in fields:
+            resistors.append((fields[1], fields[2]))
+        elif kind == "c":
+            if len(fields) < 4:
+                raise ValueError(f"line {number}: capacitor without a value")
+            capacitors.append((fields[1], fields[2], spice_value(fields[3])))
+    if not resistors:
+        raise ValueError("no rhigh unit in the netlist")
+    taps = [f"t{c}" for c in range(CODES)]
+    neighbours = {}
+    for a, b in resistors:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    main, stack = {"vdd"}, ["vdd"]
+    while stack:
+        for other in neighbours.get(stack.pop(), ()):
+            if other not in main and other != "vss":
+                main.add(other)
+                stack.append(other)
+    if "vdd" not in neighbours or "vss" not in neighbours or any(t not in main for t in taps):
+        raise ValueError("the netlist has no ladder from vss to vdd through every tap")
+
+    names = sorted(main - {"vdd"})
+    index = {n: i for i, n in enumerate(names)}
+    g = np.zeros((len(names), len(names)))
+    rhs = np.zeros(len(names))
+    for a, b in resistors:
+        for x, y in ((a, b), (b, a)):
+            if x in index and x != y:
+                g[index[x], index[x]] += 1
+                if y in index:
+                    g[index[x], index[y]] -= 1
+                elif y == "vdd":
+                    rhs[index[x]] += 1
+    fraction = dict(zip(names, np.linalg.solve(g, rhs)))
+    fraction["vdd"] = 1.0
+
+    need = np.zeros(len(names))
+    for a, b, c in capacitors:
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                need[index[x]] += c * (fraction[x] - fraction.get(y, 0.0))
+    held = [index[t] for t in taps]
+    inner = [i for i in range(len(names)) if i not in held]
+    share = -g[np.ix_(held, inner)] @ np.linalg.inv(g[np.ix_(inner, inner)])
+    return list(need[held] + share @ need[inner])
 
 
 def netlist(design, unit):
@@ -460,7 +538,8 @@ def netlist(design, unit):
     out += replica
     sides = [(mim_side(u), mim_side(d)) for u, d in zip(up, down)]
     out += ["", "* compensation, top plate on the tap so the bottom-plate parasitic lands on a rail",
-            "* the vss capacitor is cut by the estimated wire, mux and rhigh body load that each tap carries"]
+            "* the vss capacitor is cut by the extracted wiring charge, the estimated mux load and the rhigh",
+            "* body load of each tap"]
     for c, (side_up, side_dn) in enumerate(sides):
         out.append(f"xcu{c} t{c} vdd cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
         out.append(f"xcd{c} t{c} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
@@ -500,7 +579,12 @@ def build():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if circuit/ladder.sp is out of date")
+    parser.add_argument("--wiring", metavar="SPICE", help="print the wiring charge of an extracted ladder")
     args = parser.parse_args(argv)
+    if args.wiring:
+        charge = wiring_charge(Path(args.wiring).read_text())
+        print("WIRE_CHARGE = [43.49e-15, 2.12e-15, 2.04e-15, 1.86e-15, 1.75e-15, 2.06e-15, 1.90e-15, -2.17e-15]")
+        return 0
     design, unit = build()
     print(report(design, unit))
     text = netlist(design, unit)

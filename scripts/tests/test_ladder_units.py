@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ladder_units"
 
 import ladder_units as lu
 
@@ -81,8 +82,9 @@ def test_mim_side_gives_the_capacitance():
 
 
 def test_compensation_without_parasitics_is_the_plain_ratio(monkeypatch):
-    for name in ("CA_RHIGH", "CP_RHIGH", "MUX_PIN_VSS", "MUX_PIN_VDD", "MUX_OUT_VSS", "MUX_OUT_VDD", "WIRE_TAP"):
+    for name in ("CA_RHIGH", "CP_RHIGH", "MUX_PIN_VSS", "MUX_PIN_VDD", "MUX_OUT_VSS", "MUX_OUT_VDD"):
         monkeypatch.setattr(lu, name, 0.0)
+    monkeypatch.setattr(lu, "WIRE_CHARGE", [0.0] * lu.CODES)
     design = lu.evaluate(["u+u", "u|u", "u", "u|u", "u", "u|u", "u", "u|u", "u+u+u+u+u"])
     unit = {"w": 2.0, "l": 5.0}
     up, down, ratios = lu.compensation(design, unit, c_tap=1e-12)
@@ -92,7 +94,8 @@ def test_compensation_without_parasitics_is_the_plain_ratio(monkeypatch):
         assert d == pytest.approx((1 - k) * 1e-12)
 
 
-def test_body_capacitance_cuts_the_vss_capacitor():
+def test_body_capacitance_cuts_the_vss_capacitor(monkeypatch):
+    monkeypatch.setattr(lu, "WIRE_CHARGE", [0.0] * lu.CODES)
     design = lu.evaluate(["u+u", "u|u", "u", "u|u", "u", "u|u", "u", "u|u", "u+u+u+u+u"])
     unit = {"w": 2.0, "l": 5.0}
     _, down, ratios = lu.compensation(design, unit, c_tap=1e-12)
@@ -125,3 +128,33 @@ def test_search_band_wider_than_the_grid_limit_fails():
 
 def test_committed_netlist_is_current():
     assert lu.main(["--check"]) == 0
+
+
+def test_wiring_charge_known_ladder():
+    charge = lu.wiring_charge((CASES / "wiring.spice").read_text())
+    # n1 sits at 0.9 between t0 and vdd, so half of its 0.9 fF reaches t0; t3 at 0.5 holds 2 fF;
+    # t5 (0.3) and t4 (0.4) share 1 fF; r0 is outside the ladder and held, t6 sits at 0.2
+    expected = [0.45, 0, 0, 1.0, 0.1, -0.1, 0.1, 0]
+    assert [q * 1e15 for q in charge] == pytest.approx(expected, abs=1e-9)
+
+
+def test_wiring_charge_is_positive_for_a_tap_loaded_to_vss():
+    text = (CASES / "wiring.spice").read_text().replace("C1 t3 vss 2e-15", "C1 t3 vdd 2e-15")
+    charge = lu.wiring_charge(text)
+    assert charge[3] * 1e15 == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("C0 n1 vss 1f", "C0 n1 vss 1x"),
+    ("C0 n1 vss 1f", "C0 n1 vss"),
+    ("X4 t4 t3", "X4 t4 t9"),
+])
+def test_wiring_charge_garbled_netlist_fails(old, new):
+    text = (CASES / "wiring.spice").read_text().replace(old, new)
+    with pytest.raises(ValueError):
+        lu.wiring_charge(text)
+
+
+def test_wiring_charge_without_units_fails():
+    with pytest.raises(ValueError):
+        lu.wiring_charge("C0 t0 vss 1f\n")
