@@ -101,7 +101,7 @@ def main(argv=None):
         offset = sum(place[:below]) / below - centre
         print(f"{tap}: {below} units below, centroid offset {offset:+.2f} pitches")
 
-    # generated cells
+    # kit cells
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("ladder")
@@ -113,19 +113,23 @@ def main(argv=None):
     for side in sides_up + sides_down:
         if side not in caps:
             caps[side] = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.2f}u", "l": f"{side:.2f}u"})
+    columns = count + 2
+    right = columns * PITCH
+    spine = right + 2.0
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{spine + 3.5:.2f}u", "l": f"{TIE_HEIGHT}u"})
 
-    # nets in chain order, one channel track each
+    # nets in chain order, one channel track each. the wiring charge of these tracks is part of the
+    # compensation, so after a change here the generator's WIRE_CHARGE must be read again (--wiring)
     nets = []
     for a, b in edges:
         for net in (a, b):
             if net not in nets:
                 nets.append(net)
     track_y = {net: length + TRACK_BASE + TRACK_PITCH * i for i, net in enumerate(nets)}
+
+    # head contacts of the rhigh cell, and the metal of the tie
     far_head = -0.28
     near_head = length + 0.28
-    columns = count + 2
-    right = columns * PITCH
-    spine = right + 2.0
     tie_metal = length + TIE_BASE + 0.3
 
     # capacitor columns over the middle of the array
@@ -170,7 +174,6 @@ def main(argv=None):
             side.box("Metal4", min(spans[net]) - 0.2, y - WIRE / 2, max(spans[net]) + 0.2, y + WIRE / 2)
 
         # substrate tie along the row, dummies tied to it
-        tie = layout.create_cell("ptap1", "SG13_dev", {"w": f"{spine + 3.5:.2f}u", "l": f"{TIE_HEIGHT}u"})
         side.place(tie, -1.5, length + TIE_BASE, TIE_HEIGHT)
         for x in (-0.75, right + 0.15):
             side.box("Metal1", x, far_head - 0.13, x + 0.3, tie_metal + 0.13)
