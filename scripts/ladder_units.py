@@ -55,8 +55,9 @@ MAX_UNITS = 100
 C_TAP = 0.55e-12
 # charge that the wiring of each main tap draws in a rail step, per volt: its own capacitors and the
 # share of the inner nodes' capacitors that reaches it through the ladder. read by --wiring from the
-# extracted layout (signoff extract signoff/ladder.toml on the layout of commit aff1a83, and the same
-# to 0.01 ff on the layout redrawn with these values). t0 takes most of the top chain's wiring.
+# extracted layout (signoff extract signoff/ladder.toml, capacitance only) of the ladder drawn before
+# these values and again of the one drawn with them, which agree to 0.01 ff. t0 takes most of the top
+# chain's wiring.
 WIRE_CHARGE = [43.49e-15, 2.12e-15, 2.04e-15, 1.86e-15, 1.75e-15, 2.06e-15, 1.90e-15, -2.17e-15] * 8
 WIDTHS = [round(0.5 + 0.1 * i, 1) for i in range(36)]
 
