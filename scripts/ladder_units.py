@@ -55,10 +55,10 @@ MAX_UNITS = 100
 C_TAP = 0.55e-12
 # charge that the wiring of each main tap draws in a rail step, per volt: its own capacitors and the
 # share of the inner nodes' capacitors that reaches it through the ladder. read by --wiring from the
-# extracted layout (signoff extract signoff/ladder.toml, capacitance only) of the ladder drawn before
-# these values and again of the one drawn with them, which agree to 0.01 ff. t0 takes most of the top
-# chain's wiring.
-WIRE_CHARGE = [43.49e-15, 2.12e-15, 2.04e-15, 1.86e-15, 1.75e-15, 2.06e-15, 1.90e-15, -2.17e-15] * 8
+# extracted layout (signoff extract signoff/ladder.toml, capacitance only) of the ladder drawn with
+# these values, which reads them back to 0.01 ff; the layout drawn before them gave the same within
+# 0.1 ff. t0 takes most of the top chain's wiring.
+WIRE_CHARGE = [43.57e-15, 2.22e-15, 2.05e-15, 1.87e-15, 1.76e-15, 2.07e-15, 1.91e-15, -2.20e-15]
 WIDTHS = [round(0.5 + 0.1 * i, 1) for i in range(36)]
 
 
@@ -584,7 +584,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.wiring:
         charge = wiring_charge(Path(args.wiring).read_text())
-        print("WIRE_CHARGE = [43.49e-15, 2.12e-15, 2.04e-15, 1.86e-15, 1.75e-15, 2.06e-15, 1.90e-15, -2.17e-15]")
+        print("WIRE_CHARGE = [" + ", ".join(f"{q * 1e15:.2f}e-15" for q in charge) + "]")
         return 0
     design, unit = build()
     print(report(design, unit))

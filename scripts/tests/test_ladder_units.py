@@ -155,6 +155,16 @@ def test_wiring_charge_garbled_netlist_fails(old, new):
         lu.wiring_charge(text)
 
 
+def test_wiring_option_prints_every_tap(capsys):
+    assert lu.main(["--wiring", str(CASES / "wiring.spice")]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line == "WIRE_CHARGE = [0.45e-15, 0.00e-15, 0.00e-15, 1.00e-15, 0.10e-15, -0.10e-15, 0.10e-15, 0.00e-15]"
+
+
+def test_wiring_constant_has_one_value_a_tap():
+    assert len(lu.WIRE_CHARGE) == lu.CODES
+
+
 def test_wiring_charge_without_units_fails():
     with pytest.raises(ValueError):
         lu.wiring_charge("C0 t0 vss 1f\n")
