@@ -44,8 +44,9 @@ let s_ratio[5] = $s_ratio5
 let s_ratio[6] = $s_ratio6
 let s_ratio[7] = $s_ratio7
 
-* code 0 over +-64 mv, the rest within +-12.8 mv of code 0 scaled by the tap ratios, all to 0.1 mv
-* or finer. each code starts from its own operating point.
+* code 0 over +-64 mv in a coarse and a fine pass. codes 1 to 7 in one pass within +-3.2 mv of code 0
+* scaled by this sample's tap ratios, which already carry the ladder's mismatch, so only the latch's
+* code-to-code differences remain. every code resolves 0.1 mv or finer from its own operating point.
 let s_code = 0
 while s_code lt 8
   alter ven$&s_code dc = 1.2
@@ -56,9 +57,9 @@ while s_code lt 8
     let s_fine = 6
   else
     let s_guess = s_trip[0]*s_ratio[0]/s_ratio[s_code]
-    let s_low = s_guess - 0.0128
-    let s_high = s_guess + 0.0128
-    let s_coarse = 3
+    let s_low = s_guess - 0.0032
+    let s_high = s_guess + 0.0032
+    let s_coarse = 0
     let s_fine = 6
   end
 .include benches/ctl/two_pass_search.ctl
