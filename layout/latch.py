@@ -82,8 +82,8 @@ class Drawing:
         self.square(VIA3, x, y, 0.19)
         self.square(METAL4, x, y, PAD)
 
+    # via1 on via2 where no wire passes; metal2 grows to its minimum area
     def stack(self, x, y):
-        """Via1 on via2 where no wire passes, with metal2 at its minimum area."""
         self.via1(x, y)
         self.via2(x, y)
         self.square(METAL2, x, y, 0.39)
@@ -93,8 +93,8 @@ class Drawing:
         self.square(CONT, x, y, 0.16)
         self.square(METAL1, x, y, M1PAD)
 
+    # one pcell with its active area's lower left corner at (x, y)
     def device(self, kind, w, l, ng, x, y):
-        """One PCell with its active area's lower left corner at (x, y); returns strips and fingers."""
         pcell = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
         active = pcell.bbox_per_layer(self.layout.layer(*ACTIV))
         origin = db.DVector(x, y) - db.DVector(active.left, active.bottom) * self.layout.dbu
@@ -114,7 +114,6 @@ class Drawing:
         self.box(METAL1, x1, y + 0.1, x2, y + RAIL - 0.1)
 
     def gate_bar(self, device, y, x1=None, x2=None):
-        """Poly joining every finger at height y, from x1 to x2 when given."""
         left = min(finger[0] for finger in device["fingers"])
         right = max(finger[1] for finger in device["fingers"])
         left = left if x1 is None else min(left, x1)
@@ -136,12 +135,10 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*text)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
+# a quarter of the matched devices, drawn alike for both sides. own nets land on the upper track
+# of each pair and the opposite o net on the lower one; the pairs swap heights between the two
+# slices of a half, so the same drawing serves either side.
 def side_slice(draw, left):
-    """A quarter of the latch's matched devices, the same for both sides.
-
-    Own nets land on the upper track of each pair and the opposite o net on the lower one. The pairs
-    swap places between the two slices of a half, so this one drawing serves either side.
-    """
     x = lambda offset: left + offset  # noqa: E731
 
     # reset switches, gates on the ck track below
@@ -216,7 +213,6 @@ def side_slice(draw, left):
 
 
 def dummy_slice(draw, left):
-    """Dummy pair unit at the end of the row, every terminal on vdd."""
     pair = draw.device("pmos", "5u", "0.4u", 2, left + X_PAIR, Y_PAIR)
     draw.gate_bar(pair, Y_PAIR_GATE)
     draw.poly_contact(pair["strips"][1], Y_PAIR_GATE)
@@ -224,12 +220,9 @@ def dummy_slice(draw, left):
         draw.strip(pair, index, Y_RAIL_VDD + 0.5)
 
 
+# two tracks from start to the axis that swap heights at each twist. the net going down steps
+# across on metal3 and the other bridges it on metal4, so with two twists each net takes one of each.
 def twisted_pair(draw, start, twists, low, high):
-    """Two tracks from start to the axis that swap heights at every x in twists.
-
-    At each twist the net going down steps across on metal3 and the other bridges it on metal4, so
-    with two twists each net takes one step and one bridge.
-    """
     ends = [start] + list(twists) + [0]
     for index, (left, right) in enumerate(zip(ends, ends[1:])):
         first = left if index == 0 else left + 0.55
@@ -243,8 +236,8 @@ def twisted_pair(draw, start, twists, low, high):
         draw.via3(twist + 0.55, high)
 
 
+# wall: metal2 on vss full height, metal1 on vss below the well and on vdd inside it
 def shield(draw, x):
-    """A wall: vss on metal2 full height, metal1 on vss below the well and on vdd inside it."""
     draw.wire(METAL2, x, 0.6, x, Y_TOP)
     draw.via1(x, Y_RAIL_VSS + RAIL / 2)
     draw.wire(METAL1, x, 0.6, x, Y_RAIL_VSS + RAIL / 2, 0.16)
@@ -285,8 +278,8 @@ def half(layout):
     return cell, start, twists[0]
 
 
+# clock buffer and tail, each two fingers centred on the axis with the drain in the middle
 def axis(draw):
-    """Clock buffer and tail, each a two-finger device centred on the axis."""
     def centred(kind, w, y):
         probe = draw.layout.create_cell(kind, "SG13_dev", {"w": w, "l": "0.13u", "ng": 2})
         width = probe.bbox_per_layer(draw.layout.layer(*ACTIV)).width() * draw.layout.dbu
