@@ -56,7 +56,7 @@ test: unit test-rtl rules signoff
 
 # each block's shortest bench once at the range crossings, outside CI; results go to doc/crossings.rst
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs
-CROSSING_BENCHES := tapmux decision offset mux_ron capture_delay
+CROSSING_BENCHES := ladder_op tapmux mux_ron decision offset capture_delay
 
 .PHONY: crossings
 crossings: logic layout
