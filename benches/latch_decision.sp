@@ -22,12 +22,12 @@ xrp2 tapp inp 0 rhigh w=2u l=7u
 
 xdut inp inn clk outp outn vdd 0 latch
 
-* capture latch inputs, estimated: each output sees the gates of one 0.5/0.13 pmos and one
-* 0.5/0.13 nmos of a nand input, and about 2 ff of wiring to the capture latch
-xlpp vdd outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlnp 0 outp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlpn vdd outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlnn 0 outn 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* capture latch inputs, estimated: each output sees the gates of one 1/0.13 pmos and one
+* 1/0.13 nmos of a nand input, and about 2 ff of wiring to the capture latch
+xlpp vdd outp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlnp 0 outp 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpn vdd outn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlnn 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcwp outp 0 cparasitic c=2f
 xcwn outn 0 cparasitic c=2f
 

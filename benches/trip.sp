@@ -45,8 +45,8 @@ let s_ratio[6] = $s_ratio6
 let s_ratio[7] = $s_ratio7
 
 * code 0 over +-64 mv in a coarse and a fine pass. codes 1 to 7 in one pass within +-3.2 mv of code 0
-* scaled by this sample's tap ratios, which already carry the ladder's mismatch, so only the latch's
-* code-to-code differences remain. every code resolves 0.1 mv or finer from its own operating point.
+* scaled by this sample's tap ratios, which already carry the ladder's mismatch. every code resolves
+* 0.1 mv or finer from its own operating point.
 let s_code = 0
 while s_code lt 8
   alter ven$&s_code dc = 1.2
@@ -63,6 +63,17 @@ while s_code lt 8
     let s_fine = 6
   end
 .include benches/ctl/two_pass_search.ctl
+
+  * with mismatch a code can lie a few mv off its scaled estimate (codes 6 and 7 of one tt sample
+  * did), so a code that the narrow window missed is searched once more over +-12.8 mv
+  if (s_code gt 0) & (s_converged eq 0)
+    echo "code $&s_code lies outside +-3.2 mV of its scaled estimate, searched again over +-12.8 mV"
+    let s_low = s_guess - 0.0128
+    let s_high = s_guess + 0.0128
+    let s_coarse = 3
+    let s_fine = 6
+.include benches/ctl/two_pass_search.ctl
+  end
   let s_trip[s_code] = s_found
   if s_converged eq 0
     let s_failed = 1

@@ -230,9 +230,10 @@ Trip search against the first landing's
 
 The trip search of the first landing ran every step from a fresh operating point and counted a
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
-against it once, nominal and on the schematic, with ``signoff sim signoff/ledtrip.toml trip
---corner tt --samples 0`` and the same at slow, on both versions of the bench. Trip points are
-in volts, differences in millivolts.
+against it once, nominal and with every block as its schematic, with ``signoff sim
+signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow, and the
+first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt --samples 0`` on
+its own commit. Trip points are in volts, differences in millivolts.
 
 .. list-table::
    :header-rows: 1
@@ -249,61 +250,61 @@ in volts, differences in millivolts.
      - 1.00073
      - -0.11
      - 1.00091
-     - 1.00073
-     - -0.18
+     - 1.00091
+     - +0.00
    * - 1
      - 1.01954
-     - 1.01942
-     - -0.12
+     - 1.01955
+     - +0.01
      - 1.01960
      - 1.01934
      - -0.26
    * - 2
      - 1.04389
-     - 1.04377
-     - -0.12
+     - 1.04380
+     - -0.09
      - 1.04385
-     - 1.04377
-     - -0.08
+     - 1.04380
+     - -0.05
    * - 3
      - 1.06413
-     - 1.06410
-     - -0.03
+     - 1.06413
+     - +0.00
      - 1.06420
-     - 1.06410
-     - -0.10
+     - 1.06413
+     - -0.07
    * - 4
      - 1.08528
-     - 1.08524
-     - -0.04
+     - 1.08527
+     - -0.01
      - 1.08535
-     - 1.08524
-     - -0.11
+     - 1.08528
+     - -0.07
    * - 5
      - 1.10733
-     - 1.10732
-     - -0.01
-     - 1.10730
-     - 1.10724
+     - 1.10727
      - -0.06
+     - 1.10730
+     - 1.10728
+     - -0.02
    * - 6
      - 1.13027
-     - 1.13022
-     - -0.05
+     - 1.13018
+     - -0.09
      - 1.13024
-     - 1.13022
-     - -0.02
+     - 1.13009
+     - -0.15
    * - 7
      - 1.15012
-     - 1.14998
-     - -0.14
+     - 1.15001
+     - -0.11
      - 1.15009
-     - 1.15006
-     - -0.03
+     - 1.14993
+     - -0.16
 
-The present search reads lower at all 16 points, by 0.08 mV on average at tt and 0.10 mV at
-slow. Each search resolves about 0.1 mV. The earlier one counted a step as tripped when either
-of its two decisions flagged, which leans towards tripping, and the present one decides once a
-step with the kick residual building up over the pass. Neither cause was separated by a run.
-Code 1 at slow differs by 0.26 mV, which misses the aim of 0.2 mV for this comparison, and the
-miss stays on the pending list.
+The present search reads lower at 13 of the 16 points, the same at two and 0.01 mV higher at
+one. The mean difference is -0.06 mV at tt and -0.10 mV at slow. Each search resolves about 0.1 mV. The
+earlier one counted a step as tripped when either of its two decisions flagged, which leans
+towards tripping, and the present one decides once a step with the kick residual building up
+over the pass. Neither cause was separated by a run. Code 1 at slow differs by 0.26 mV, which
+misses the aim of 0.2 mV for this comparison, and the miss stays on the pending list.

@@ -34,6 +34,78 @@ Ladder search chose a large area
    The first unit search minimised the device count and chose parallel-heavy segments of
    3064 um2. It now minimises the rhigh area at a fixed ratio sigma.
 
+Ladder layout
+-------------
+
+Compensation missed the wiring charge of the inner nodes
+   The common-centroid placement gives every inner node of the ladder a long track of about
+   70 fF, and part of that charge couples into the taps (43.5 fF at t0). On the first extracted
+   ladder a 110 mV, 5 ns rail edge left the taps 3.85 mV (rail-referred) off their ratio 20 ns
+   later, with a slow tail of about 2.5 mV. The generator now reads each tap's wiring charge from
+   the extraction (``--wiring``) and takes it off the tap's capacitor to vss. The values are a
+   fixed point, because the redrawn layout reads them back within 0.01 fF. The same edge now
+   leaves -1.89 mV at tt and -3.34 mV at slow after 20 ns (scratch runs of the extracted ladder
+   with the mux as load). The sign trips sooner on a droop.
+
+Scripted update corrupted the wiring constant
+   A scripted edit turned the generator's per-tap wiring charge into a 64-entry list, and a
+   convergence check then passed falsely. It showed when two capacitance readers disagreed on a
+   layout variant. The printout and the list length now have tests.
+
+Extracted ladder a hundred times slower
+   The extracted ladder carries about 8,000 coupling capacitors between its 359 nets. With the
+   default sparse solver a 300 ns transient of the ladder took 2 min 50 s against 1.6 s for the
+   schematic. The configuration now runs ngspice with KLU, which gave the same edge error
+   (-1.873 mV in both) in 6.5 s.
+
+Tap mux and capture layout
+--------------------------
+
+Tap and ref loads 7 % apart
+   The inverter's source strip and gate poly first sat beside the tap strip only, and the
+   extraction gave 11.94 fF on tap against 11.15 fF on ref. Every slice now has a two-finger
+   inverter on its centre, and the bus heights (3.6 um and 4.8 um) balance the buses' coupling to
+   vss. The extracted wiring is 11.785 fF against 11.770 fF.
+
+Inverter NMOS of 0.5 um in two fingers
+   Two 0.25 um fingers failed Gat.f, Cnt.f, Act.b, Gat.b, Gat.d and M1.b, so the mux inverter
+   NMOS is 0.6 um. The PMOS source straps first started 1 um up on a 0.5 um tall finger and left
+   the sources open, which LVS showed.
+
+Capture set too slow at slow
+   With 0.5 um set and clear devices the set took 0.53 ns at slow on the schematic, over the
+   0.5 ns from decision to a valid flag. They are now 1 um, which gives 0.40 ns extracted.
+
+Metal and implant rules
+   The mux's 0.29 um Metal1 pads had 0.084 um2 against the 0.09 um2 minimum (M1.d). The capture
+   had adjacent PMOS implants 0.23 um apart (pSD.b) and two ntap1 cells with their buried layer
+   1.32 um apart (NBL.b). One implant now covers every PMOS, and one 5 um ntap1 replaces the two.
+
+Mux bench probes lost on the extraction
+   The extracted netlist renumbers devices, so the ``@n.xmux.xmt*[ids]`` probes of the project's
+   mux bench gave no figure. The channel leakage readout was dropped, and the row holds the pin
+   current, junctions included.
+
+Latch layout
+------------
+
+Offset of -3.3 mV from the first latch layout
+   The first layout placed its tracks in a fixed order. Magic's coupling halo let the clock
+   wiring on the axis reach the inner slice (ck to x2 0.29 fF against ck to x1 0.09 fF), and the
+   nominal extracted offset was -3.3 mV at tt. Each pair of side nets now swaps track heights
+   twice per half, each net runs equal lengths on either track, and vss walls on Metal1 and
+   Metal2 sit beside every slice and the clock wiring.
+
+Shield tracks made the latch too slow
+   vss shield tracks beside every pair gave a decision time of 4.90 ns extracted at slow and
+   1.0 V, over the 4.5 ns budget. They were removed and the pair pitch widened to 0.8 um, which
+   gives 3.99 ns.
+
+Mirrored taps and pads at the axis
+   The first DRC run failed on pSD.b, M2.d, Cnt.b and M1.b where the mirrored tap PCells met, and
+   on an M1.b notch at the x bar. The taps are drawn once across the axis, one pSD covers the
+   PMOS rows, stacked vias get 0.39 um Metal2 pads and the x bar is as wide as its via pad.
+
 Latch
 -----
 
@@ -55,12 +127,36 @@ Offset of 9 to 14 mV sigma with narrow source resistors
    offset is still 3.65 mV sigma (30 samples, tt) against the 2.5 mV stretch row, about 2.4 mV of
    it from this conversion and 2.8 mV from the latch alone.
 
-Narrow tail gains nothing at the fast corner
-   At ff, 1.32 V and 110 C the design's 0.8 um tail integrates a gain of 1.10 against 1.15 for
-   an 8 um tail (tail bench), while it gives 1.33 at tt and 1.36 at slow. The common source
-   still sits lower with the narrow tail (0.99 V against 1.24 V). The cause has not been
-   analysed yet and no fix is in. The trip rows are met at fast, and the project's own
-   ``narrow_tail_gain`` row stands on the pending list.
+Narrow tail seemed to gain nothing at the fast corner
+   At ff, 1.32 V and 110 C the first tail bench gave the design's 0.8 um tail an integrated gain
+   of 1.10 against 1.15 for an 8 um tail. That bench read the gain when x reached half the supply,
+   after M3 and M4 conduct, which is not what the narrow tail is for. The bench now measures the
+   offset shift for 10 mV in series with the gate of M3 (s3) and of M5 (s5), narrow tail against
+   an 8 um tail. The narrow tail divides more at every corner, with s3 ratios of 0.73 (tt), 0.70
+   (slow) and 0.74 (fast) (``signoff sim signoff/ledtrip.toml tail`` at each corner, schematic
+   copy with the extracted latch's wire loads).
+
+Tail attempts against the slow decision time
+   Three other tails were tried on the schematic to divide more at the fast corner, each held to
+   the plan's 4 ns decision budget at slow and 1.0 V (``decision`` bench). The table gives s3
+   and s5 as narrow over wide, and the ratio, at fast.
+
+   =====================  =====================  =====================  ==========
+   tail                   s3 at fast             s5 at fast             decision
+   =====================  =====================  =====================  ==========
+   0.8/0.13 um (kept)     0.428/0.560 (0.76)     0.848/1.271 (0.67)     3.79 ns
+   0.8/0.26 um            0.339/0.561 (0.60)     0.655/1.270 (0.52)     4.78 ns
+   two 0.8/0.13 stacked   0.322/0.561 (0.57)     0.687/1.272 (0.54)     5.40 ns
+   0.5/0.13 um            0.378/0.561 (0.67)     0.735/1.256 (0.59)     4.76 ns
+   =====================  =====================  =====================  ==========
+
+   Each of them divides more at tt and fast too, but none keeps the decision within 4 ns, and the
+   stacked tail misses the specification's 5 ns. The 0.8/0.13 um tail stays.
+
+Tail probe search stopped early at slow
+   The probe's rule that both outputs high marks the threshold stopped the search early at slow
+   and 0.9 V and gave s5 = 0 for the stacked tail. The probe now bisects on the sign of o2 - o1 at
+   the end of the low phase.
 
 Threshold search failed at the slow corner and 0.9 V
    A step within about 0.2 mV of the threshold left the latch undecided, both outputs high, at
