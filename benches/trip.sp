@@ -13,6 +13,9 @@ let s_trip = vector(8)*0
 let s_failed = 0
 
 * tap ratios of this sample's own ladder
+* code 0 is selected for it, because with no gate on the latch inputs float and the operating
+* point failed in 11 of 30 slow samples
+alter ven0 dc = 1.2
 alter vrail dc = 1.1
 alter vdrv dc = 1.1
 op

@@ -1,18 +1,20 @@
 * bisection of the rail between s_low and s_high in s_steps decisions of one transient
-* the first decision (15 ns) only settles; decision k falls at 35.1 ns + 20 ns k and its flag is read
-* at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the reset phase.
-* the search state lives in shell variables, because a vector set while the transient's plot is
-* current would vanish with that plot.
+* the first decision (15 ns) only settles, at the top of the window: at the window's centre it sat
+* on the threshold, and one fast sample stopped with a timestep too small at node vdd there. the
+* rail then goes to the first step at 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag
+* is read at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the
+* reset phase. the search state lives in shell variables, because a vector set while the
+* transient's plot is current would vanish with that plot.
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
 let s_step_count = s_steps
 set s_step_total = "$&s_step_count"
-let s_rail = (s_low + s_high)/2
-set s_rail_level = "$&s_rail"
+set s_rail_level = "$&s_high"
 alter vrail dc = $s_rail_level
 alter vdrv dc = $s_rail_level
 
 delete all
+stop when time = 24.5n
 let s_step = 0
 while s_step lt s_steps - 1
   let s_stop_time = 44.5n + 20n*s_step
@@ -22,6 +24,13 @@ end
 let s_end_time = 44.5n + 20n*(s_steps - 1)
 set s_step_now = 0
 tran 0.5n $&s_end_time
+
+* first step
+let s_next = ($s_low_level + $s_high_level)/2
+set s_rail_level = "$&s_next"
+alter vrail dc = $s_rail_level
+alter vdrv dc = $s_rail_level
+resume
 
 * one bisection step a stop
 while $s_step_now lt $s_step_total

@@ -7,16 +7,15 @@ rail falling below one of eight thresholds, 1.000 V + c x 21.43 mV for code c = 
 flagging down to 0.9 V, so it is specified from 0.9 V to 1.32 V and from -20 C to 110 C. A test
 mode steps the code with the rail held and returns the first code that trips.
 
-The comparator is a PMOS-input StrongARM latch whose tail is deliberately narrow. While the pair
-integrates, the narrow tail (0.8 um) limits its current, so the common source settles well below
-vdd and the pair runs at a high gm/ID. The gain that the pair integrates before the cross-coupled
-devices take over divides their own mismatch. The tail bench shows it by running the latch with its
-own tail and with an 8 um tail side by side. In the tail bench (schematic, the CI run named under
-Results)
-the gain that the pair integrates from a 1 mV input before the cross-coupled devices conduct is
-2.47 against 1.85 at the typical corner and 5.50 against 4.04 at the slow corner, with the common
-source at 0.97 V against 1.15 V and 0.83 V against 0.88 V. At the fast corner (ff, 1.32 V, 110 C)
-the narrow tail gains nothing (1.10 against 1.15), which stands on the pending list.
+The comparator is a PMOS-input StrongARM latch whose tail is deliberately narrow (0.8/0.13 um).
+While the pair integrates, the narrow tail limits its current, so the common source settles well
+below vdd and the pair runs at a high gm/ID. The gain that the pair integrates before the
+cross-coupled devices take over divides their own mismatch. The tail bench shows it as the
+reference design "StrongARM latch comparator, PMOS input" does (section Key relations): a 10 mV
+source in series with the gate of M3 moves the input offset by s3 times 10 mV, and likewise s5 for
+M5. With the design's tail s3 is 0.73, 0.70 and 0.74 times its value with an 8 um tail at tt, slow
+and fast, and s5 is 0.57, 0.62 and 0.63 times (`tail` bench, a schematic copy of the latch with
+its extracted wire loads).
 
 ## Block diagram
 
