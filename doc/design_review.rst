@@ -231,9 +231,10 @@ Trip search against the first landing's
 The trip search of the first landing ran every step from a fresh operating point and counted a
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
 against it once, nominal and with every block as its schematic, with ``signoff sim
-signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow, and the
-first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt --samples 0`` on
-its own commit. Trip points are in volts, differences in millivolts.
+signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on commit
+de5d2c4, and the first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt
+--samples 0`` and the same at slow on its own commit. Trip points are in volts, differences in
+millivolts.
 
 .. list-table::
    :header-rows: 1
@@ -247,25 +248,25 @@ its own commit. Trip points are in volts, differences in millivolts.
      - Difference
    * - 0
      - 1.00084
-     - 1.00073
-     - -0.11
+     - 1.00091
+     - +0.07
      - 1.00091
      - 1.00091
      - +0.00
    * - 1
      - 1.01954
-     - 1.01955
-     - +0.01
+     - 1.01944
+     - -0.10
      - 1.01960
-     - 1.01934
-     - -0.26
+     - 1.01964
+     - +0.04
    * - 2
      - 1.04389
      - 1.04380
      - -0.09
      - 1.04385
-     - 1.04380
-     - -0.05
+     - 1.04400
+     - +0.15
    * - 3
      - 1.06413
      - 1.06413
@@ -275,36 +276,32 @@ its own commit. Trip points are in volts, differences in millivolts.
      - -0.07
    * - 4
      - 1.08528
-     - 1.08527
-     - -0.01
+     - 1.08528
+     - +0.00
      - 1.08535
      - 1.08528
      - -0.07
    * - 5
      - 1.10733
-     - 1.10727
-     - -0.06
+     - 1.10728
+     - -0.05
      - 1.10730
      - 1.10728
      - -0.02
    * - 6
      - 1.13027
-     - 1.13018
-     - -0.09
+     - 1.13019
+     - -0.08
      - 1.13024
-     - 1.13009
-     - -0.15
+     - 1.13019
+     - -0.05
    * - 7
      - 1.15012
-     - 1.15001
-     - -0.11
+     - 1.15002
+     - -0.10
      - 1.15009
-     - 1.14993
-     - -0.16
+     - 1.15003
+     - -0.06
 
-The present search reads lower at 13 of the 16 points, the same at two and 0.01 mV higher at
-one. The mean difference is -0.06 mV at tt and -0.10 mV at slow. Each search resolves about 0.1 mV. The
-earlier one counted a step as tripped when either of its two decisions flagged, which leans
-towards tripping, and the present one decides once a step with the kick residual building up
-over the pass. Neither cause was separated by a run. Code 1 at slow differs by 0.26 mV, which
-misses the aim of 0.2 mV for this comparison, and the miss stays on the pending list.
+Every code agrees within 0.15 mV at both corners, inside the aim of 0.2 mV for this comparison.
+Each search resolves about 0.1 mV.

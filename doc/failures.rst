@@ -251,9 +251,39 @@ Single-transient trip search read code 0 low
    The first search with all its steps in one transient read code 0 0.18 mV (tt) and 0.25 mV
    (slow) below the earlier search with a fresh operating point a step. A rail step leaves
    about 1 % of itself on the taps for the ladder's slow time constant of about 250 ns, and the
-   first steps of code 0 are 32 to 64 mV. The search now runs a coarse pass and a fine pass,
-   each in its own transient from its own operating point, with the fine window 1 mV wider
-   each way than the coarse bracket.
+   first steps of code 0 are 32 to 64 mV. Code 0 now runs a coarse pass and a fine pass, each
+   in its own transient from its own operating point, with the fine window 1 mV wider each way
+   than the coarse bracket.
+
+Trip search windows too narrow with mismatch
+   Codes 1 to 7 were first searched within +-3.2 mV of code 0 scaled by the sample's own tap
+   ratios. In the first CI run with the blocks extracted, 8 of 90 mismatch samples had a code
+   outside that window (codes 6 and 7 of tt sample 4 lay 3.8 mV and 3.9 mV below their
+   estimates), so the runs gave no figure. A code that the narrow window misses is now searched
+   once more over +-12.8 mV.
+
+Ratio operating point with the latch inputs floating
+   The operating point that reads the tap ratios ran with no code selected, so the latch inputs
+   floated. In 11 of 30 slow samples it failed with a singular matrix and a timestep too small,
+   and the errors voided those runs. Code 0 is now selected for it.
+
+Timestep too small on a decision at the threshold
+   Fast sample 17 stopped with a timestep too small at node vdd 1.5 ns after the first falling
+   clock edge of code 2's pass. That first decision sat at the window's centre, which is the
+   code's scaled estimate and so right on the threshold, straight after the operating point. The
+   first decision of a pass now settles 3 mV above the first step (or at the window's top), and
+   the rail goes to the first step before the next reset phase. The same sample then ran without
+   an error.
+
+Settling at the top of code 0's window misdirected the search
+   A first version settled every pass at the top of its window. For code 0's coarse pass that is
+   a 64 mV jump 10 ns before the first counted decision, and the part of it left on the taps
+   misdirected the coarse bracket by more than the fine pass's 1 mV margin. In the second CI run
+   11 of 53 finished samples pinned code 0 at the edge of its fine window, and fast sample 17
+   read code 0 at 1.00095 V where fixed-rail transients trip up to 1.0024 V and not at 1.0028 V.
+   With the settling decision 3 mV above the first step the same sample reads 1.00262 V, and tt
+   sample 1 of that run reads 1.00224 V against fixed-rail trips up to 1.0020 V and none at
+   1.0024 V.
 
 Bench order does not set the run order
    The testmode bench was moved to the head of the configuration so that its three long runs

@@ -1,15 +1,21 @@
 * bisection of the rail between s_low and s_high in s_steps decisions of one transient
-* the first decision (15 ns) only settles, at the top of the window: at the window's centre it sat
-* on the threshold, and one fast sample stopped with a timestep too small at node vdd there. the
-* rail then goes to the first step at 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag
-* is read at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the
-* reset phase. the search state lives in shell variables, because a vector set while the
-* transient's plot is current would vanish with that plot.
+* the first decision (15 ns) only settles, 3 mv above the first step or at the window's top. at the
+* first step itself it could sit right on the threshold straight after the operating point, and one
+* fast sample stopped there with a timestep too small at node vdd. a larger jump (64 mv) left
+* enough of itself on the taps to misdirect the coarse pass. the rail goes to the first step at
+* 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag is read at 44.5 ns + 20 ns k, where
+* the rail is stepped for the next one, 0.5 ns before the reset phase. the search state lives in
+* shell variables, because a vector set while the transient's plot is current would vanish with
+* that plot.
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
 let s_step_count = s_steps
 set s_step_total = "$&s_step_count"
-set s_rail_level = "$&s_high"
+let s_settle = (s_low + s_high)/2 + 0.003
+if s_settle gt s_high
+  let s_settle = s_high
+end
+set s_rail_level = "$&s_settle"
 alter vrail dc = $s_rail_level
 alter vdrv dc = $s_rail_level
 
