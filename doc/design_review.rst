@@ -232,7 +232,7 @@ The trip search of the first landing ran every step from a fresh operating point
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
 against it once, nominal and with every block as its schematic, with ``signoff sim
 signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on commit
-de5d2c4, and the first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt
+250e46f, and the first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt
 --samples 0`` and the same at slow on its own commit. Trip points are in volts, differences in
 millivolts.
 
