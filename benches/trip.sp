@@ -7,6 +7,10 @@ trip: rail trip point of every code against its nominal threshold
 set num_threads=1
 save v(flag) v(vdd) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 
+* clock high for the first 0.1 ns, so that every operating point finds the latch in reset: with
+* clk low it is regenerating, and one slow sample's operating point failed on code 2 that way
+alter @vclkstart[pwl] = [ 0 1.2 0.1n 0 1u 0 ]
+
 setplot const
 let s_nominal = 1 + 0.15/7*vector(8)
 let s_trip = vector(8)*0

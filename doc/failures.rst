@@ -275,6 +275,13 @@ Timestep too small on a decision at the threshold
    the rail goes to the first step before the next reset phase. The same sample then ran without
    an error.
 
+Operating point with the latch regenerating
+   The search's clock was low at its start, so every operating point solved the latch while it
+   regenerates. In slow sample 28 that failed with a timestep too small on code 2, at both of
+   its windows, and the errors voided the run. The clock is now high for the first 0.1 ns of
+   every pass, which puts the latch in reset for the operating point and keeps the later edges
+   where they were. It moved the nominal trip points by +0.1 mV to +0.2 mV at tt and slow.
+
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is
    a 64 mV jump 10 ns before the first counted decision, and the part of it left on the taps
