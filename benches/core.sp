@@ -7,8 +7,7 @@ rrail railstep vdd 2
 crail vdd 0 20p
 vdrv vdrv 0 dc 1.0
 
-vclk clkin clkstart pulse(0 1.2 5n 100p 100p 9.9n 20n)
-vclkstart clkstart 0 pwl(0 0 1u 0)
+vclk clkin 0 pulse(0 1.2 5n 100p 100p 9.9n 20n)
 xclk clk clkin vdrv clockdriver
 xref vref refsource
 

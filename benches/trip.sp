@@ -7,10 +7,6 @@ trip: rail trip point of every code against its nominal threshold
 set num_threads=1
 save v(flag) v(vdd) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
 
-* clock high for the first 0.1 ns, so that every operating point finds the latch in reset: with
-* clk low it is regenerating, and one slow sample's operating point failed on code 2 that way
-alter @vclkstart[pwl] = [ 0 1.2 0.1n 0 1u 0 ]
-
 setplot const
 let s_nominal = 1 + 0.15/7*vector(8)
 let s_trip = vector(8)*0
@@ -69,17 +65,42 @@ while s_code lt 8
     let s_coarse = 0
     let s_fine = 6
   end
-.include benches/ctl/two_pass_search.ctl
 
-  * with mismatch a code can lie a few mv off its scaled estimate (codes 6 and 7 of one tt sample
-  * did), so a code that the narrow window missed is searched once more over +-12.8 mv
-  if (s_code gt 0) & (s_converged eq 0)
-    echo "code $&s_code lies outside +-3.2 mV of its scaled estimate, searched again over +-12.8 mV"
-    let s_low = s_guess - 0.0128
-    let s_high = s_guess + 0.0128
-    let s_coarse = 3
-    let s_fine = 6
+  * a pass is run again, four passes at most: over +-12.8 mv once when the narrow window missed
+  * the code (codes 6 and 7 of one tt sample lay 3.8 mv and 3.9 mv off their estimates), and with
+  * its window moved 0.37 mv up when its transient stopped converging on a decision
+  let s_window_low = s_low
+  let s_window_high = s_high
+  let s_window_coarse = s_coarse
+  let s_attempt = 0
+  let s_wide = 0
+  let s_done = 0
+  while s_done eq 0
 .include benches/ctl/two_pass_search.ctl
+    let s_attempt = s_attempt + 1
+    if (s_converged eq 1) | (s_attempt ge 4)
+      let s_done = 1
+    else
+      if s_stuck eq 1
+        echo "code $&s_code: the transient stopped converging on a decision, so the pass runs again 0.37 mV up"
+        let s_window_low = s_window_low + 0.00037
+        let s_window_high = s_window_high + 0.00037
+      else
+        if (s_code gt 0) & (s_wide eq 0)
+          echo "code $&s_code lies outside +-3.2 mV of its scaled estimate, searched again over +-12.8 mV"
+          let s_wide = 1
+          let s_window_low = s_guess - 0.0128
+          let s_window_high = s_guess + 0.0128
+          let s_window_coarse = 3
+        else
+          let s_done = 1
+        end
+      end
+      let s_low = s_window_low
+      let s_high = s_window_high
+      let s_coarse = s_window_coarse
+      let s_fine = 6
+    end
   end
   let s_trip[s_code] = s_found
   if s_converged eq 0

@@ -231,8 +231,8 @@ Trip search against the first landing's
 The trip search of the first landing ran every step from a fresh operating point and counted a
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
 against it once, nominal and with every block as its schematic, with ``signoff sim
-signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on commit
-190d071, and the first landing's bench with ``signoff sim
+signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on the
+commit that adds this table, and the first landing's bench with ``signoff sim
 signoff/ledtrip.toml trip --corner tt --samples 0`` and the same at slow on its own commit. Trip
 points are in volts, differences in millivolts.
 
@@ -248,65 +248,60 @@ points are in volts, differences in millivolts.
      - Difference
    * - 0
      - 1.00084
-     - 1.00101
-     - +0.17
      - 1.00091
-     - 1.00101
-     - +0.10
+     - +0.07
+     - 1.00091
+     - 1.00091
+     - +0.00
    * - 1
      - 1.01954
-     - 1.01964
-     - +0.10
+     - 1.01944
+     - -0.10
      - 1.01960
-     - 1.01974
-     - +0.14
+     - 1.01964
+     - +0.04
    * - 2
      - 1.04389
-     - 1.04400
-     - +0.11
+     - 1.04380
+     - -0.09
      - 1.04385
-     - 1.04390
-     - +0.05
+     - 1.04400
+     - +0.15
    * - 3
      - 1.06413
-     - 1.06434
-     - +0.21
+     - 1.06414
+     - +0.01
      - 1.06420
-     - 1.06434
-     - +0.14
+     - 1.06414
+     - -0.06
    * - 4
      - 1.08528
-     - 1.08548
-     - +0.20
+     - 1.08528
+     - +0.00
      - 1.08535
-     - 1.08548
-     - +0.13
+     - 1.08528
+     - -0.07
    * - 5
      - 1.10733
-     - 1.10749
-     - +0.16
+     - 1.10728
+     - -0.05
      - 1.10730
-     - 1.10749
-     - +0.19
+     - 1.10728
+     - -0.02
    * - 6
      - 1.13027
-     - 1.13040
-     - +0.13
+     - 1.13019
+     - -0.08
      - 1.13024
-     - 1.13040
-     - +0.16
+     - 1.13020
+     - -0.04
    * - 7
      - 1.15012
-     - 1.15023
-     - +0.11
+     - 1.15003
+     - -0.09
      - 1.15009
-     - 1.15024
-     - +0.15
+     - 1.15002
+     - -0.07
 
-The present search reads 0.05 mV to 0.21 mV higher at every code. Code 3 at tt misses the aim of
-0.2 mV for this comparison by 0.01 mV, and the miss stays on the pending list. Each search
-resolves about 0.1 mV. The present search starts every pass with the latch in reset, where the
-earlier one started from an operating point with clk low, in which the latch regenerates. With
-the earlier start the present search read -0.11 mV to +0.15 mV from the first landing, but one
-slow mismatch sample's operating point failed with it (design failures, operating point with
-the latch regenerating).
+Every code agrees within 0.15 mV at both corners, inside the aim of 0.2 mV for this comparison.
+Each search resolves about 0.1 mV.

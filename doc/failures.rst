@@ -268,25 +268,30 @@ Ratio operating point with the latch inputs floating
    and the errors voided those runs. Code 0 is now selected for it.
 
 Timestep too small on a decision at the threshold
-   Fast sample 17 stopped with a timestep too small at node vdd 1.5 ns after the first falling
-   clock edge of code 2's pass. That first decision sat at the window's centre, which is the
-   code's scaled estimate and so right on the threshold, straight after the operating point. The
-   first decision of a pass now settles 3 mV above the first step (or at the window's top), and
-   the rail goes to the first step before the next reset phase. The same sample then ran without
-   an error.
+   Fast sample 17 of the first CI run with the blocks extracted stopped with a timestep too
+   small at node vdd 1.5 ns after the first falling clock edge of code 2's pass. That first
+   decision sat at the window's centre, which is the code's scaled estimate and so right on the
+   threshold, straight after the operating point. The first decision of a pass now settles 3 mV
+   above the first step (or at the window's top), and the rail goes to the first step before
+   the next reset phase.
 
-Operating point with the latch regenerating
-   The search's clock was low at its start, so every operating point solved the latch while it
-   regenerates. In slow sample 28 that failed with a timestep too small on code 2, at both of
-   its windows, and the errors voided the run. The clock is now high for the first 0.1 ns of
-   every pass, which puts the latch in reset for the operating point and keeps the later edges
-   where they were. It moved the nominal trip points by +0.1 mV to +0.2 mV at tt and slow.
+Solver stops in the extracted trip runs
+   With the blocks extracted and KLU, about one trip run in thirty stopped with a timestep too
+   small at node vdd: on a decision that sat right on the threshold (tt samples 7 and 23 of the
+   fourth CI run, 1.5 ns to 2 ns after a falling clock edge) or in the operating point of a pass
+   (slow sample 28 of the third). Each voided its run, and tt sample 7 had already read code 4
+   0.1 mV off. A larger Newton iteration limit (itl4 = 100) left the stop in place. A shunt of
+   1 TOhm from every node to ground (rshunt = 1e12, at most 1.2 pA a node) removed all four, and
+   gmin = 1e-10 removed the one it was tried on but would add 0.1 nA a junction to the mux
+   leakage. The configuration now sets rshunt. The search also checks the time of every read,
+   because a transient that stops converging pauses short of its stop and reads the same point
+   again, and it repeats such a pass with its window 0.37 mV up.
 
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is
    a 64 mV jump 10 ns before the first counted decision, and the part of it left on the taps
    misdirected the coarse bracket by more than the fine pass's 1 mV margin. In the second CI run
-   11 of 53 finished samples pinned code 0 at the edge of its fine window, and fast sample 17
+   11 of its first 53 samples pinned code 0 at the edge of its fine window, and fast sample 17
    read code 0 at 1.00095 V where fixed-rail transients trip up to 1.0024 V and not at 1.0028 V.
    With the settling decision 3 mV above the first step the same sample reads 1.00262 V, and tt
    sample 1 of that run reads 1.00224 V against fixed-rail trips up to 1.0020 V and none at

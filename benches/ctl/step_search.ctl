@@ -9,6 +9,7 @@
 * that plot.
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
+set s_stuck_flag = 0
 let s_step_count = s_steps
 set s_step_total = "$&s_step_count"
 let s_settle = (s_low + s_high)/2 + 0.003
@@ -31,15 +32,28 @@ let s_end_time = 44.5n + 20n*(s_steps - 1)
 set s_step_now = 0
 tran 0.5n $&s_end_time
 
-* first step
-let s_next = ($s_low_level + $s_high_level)/2
-set s_rail_level = "$&s_next"
-alter vrail dc = $s_rail_level
-alter vdrv dc = $s_rail_level
-resume
+* a transient that stops converging (a decision right on the threshold) pauses short of its stop
+* and resumes no further, so every read checks the time it was taken at
+let s_time_now = time[length(time) - 1]
+if s_time_now lt 23.5n
+  set s_stuck_flag = 1
+  set s_step_now = "$s_step_total"
+else
+  let s_next = ($s_low_level + $s_high_level)/2
+  set s_rail_level = "$&s_next"
+  alter vrail dc = $s_rail_level
+  alter vdrv dc = $s_rail_level
+  resume
+end
 
 * one bisection step a stop
 while $s_step_now lt $s_step_total
+  let s_time_now = time[length(time) - 1]
+  let s_time_due = 43.5n + 20n*$s_step_now
+  if s_time_now lt s_time_due
+    set s_stuck_flag = 1
+    break
+  end
   let s_read = v(flag)[length(v(flag)) - 1]
   if s_read gt $s_rail_level/2
     set s_low_level = "$s_rail_level"
@@ -64,7 +78,8 @@ setplot const
 let s_found = ($s_low_level + $s_high_level)/2
 let s_found_low = $s_low_level
 let s_found_high = $s_high_level
-let s_converged = 1
+let s_stuck = $s_stuck_flag
+let s_converged = 1 - s_stuck
 if (s_found - s_low) lt 0.0002
   let s_converged = 0
 end

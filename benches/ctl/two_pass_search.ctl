@@ -6,13 +6,19 @@
 let s_pass_coarse = s_coarse
 let s_pass_fine = s_fine
 let s_coarse_converged = 1
+let s_pass_stuck = 0
 if s_pass_coarse gt 0
   let s_steps = s_pass_coarse
 .include benches/ctl/step_search.ctl
   let s_coarse_converged = s_converged
+  let s_pass_stuck = s_stuck
   let s_low = s_found_low - 0.001
   let s_high = s_found_high + 0.001
 end
-let s_steps = s_pass_fine
+if s_pass_stuck eq 0
+  let s_steps = s_pass_fine
 .include benches/ctl/step_search.ctl
-let s_converged = s_converged*s_coarse_converged
+  let s_pass_stuck = s_stuck
+end
+let s_stuck = s_pass_stuck
+let s_converged = s_converged*s_coarse_converged*(1 - s_pass_stuck)
