@@ -231,8 +231,8 @@ Trip search against the first landing's
 The trip search of the first landing ran every step from a fresh operating point and counted a
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
 against it once, nominal and with every block as its schematic, with ``signoff sim
-signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on the
-commit that adds this table, and the first landing's bench with ``signoff sim
+signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on commit
+54e9f8e, and the first landing's bench with ``signoff sim
 signoff/ledtrip.toml trip --corner tt --samples 0`` and the same at slow on its own commit. Trip
 points are in volts, differences in millivolts.
 

@@ -55,8 +55,8 @@ Scripted update corrupted the wiring constant
 Extracted ladder a hundred times slower
    The extracted ladder carries about 8,000 coupling capacitors between its 359 nets. With the
    default sparse solver a 300 ns transient of the ladder took 2 min 50 s against 1.6 s for the
-   schematic. The configuration now runs ngspice with KLU, which gave the same edge error
-   (-1.873 mV in both) in 6.5 s.
+   schematic. KLU gave the same edge error (-1.873 mV in both) in 6.5 s, and the core ran with it
+   while it used the extracted ladder.
 
 Tap mux and capture layout
 --------------------------
@@ -276,16 +276,19 @@ Timestep too small on a decision at the threshold
    the next reset phase.
 
 Solver stops in the extracted trip runs
-   With the blocks extracted and KLU, about one trip run in thirty stopped with a timestep too
-   small at node vdd: on a decision that sat right on the threshold (tt samples 7 and 23 of the
-   fourth CI run, 1.5 ns to 2 ns after a falling clock edge) or in the operating point of a pass
+   With the ladder extracted and KLU, trip runs stopped with a timestep too small at node vdd:
+   on a decision that sat right on the threshold, 1.5 ns to 3 ns after a falling clock edge (tt
+   samples 7 and 23 of the fourth CI run, 2 of 69 runs), or in the operating point of a pass
    (slow sample 28 of the third). Each voided its run, and tt sample 7 had already read code 4
-   0.1 mV off. A larger Newton iteration limit (itl4 = 100) left the stop in place. A shunt of
-   1 TOhm from every node to ground (rshunt = 1e12, at most 1.2 pA a node) removed all four, and
-   gmin = 1e-10 removed the one it was tried on but would add 0.1 nA a junction to the mux
-   leakage. The configuration now sets rshunt. The search also checks the time of every read,
-   because a transient that stops converging pauses short of its stop and reads the same point
-   again, and it repeats such a pass with its window 0.37 mV up.
+   0.1 mV off. A larger Newton iteration limit (itl4 = 100) left the stop of sample 7 in place.
+   A shunt of 1 TOhm from every node to ground (rshunt = 1e12, at most 1.2 pA a node) removed all
+   four known stops, and gmin = 1e-10, abstol = 1e-10 or a 0.1 ns step limit each removed the one
+   they were tried on. In the next CI run with rshunt, slow sample 13 stopped the same way on
+   code 1 (1 of 51 runs), so the shunt moves the stops rather than removing them. The search
+   now checks the time of every read, because a transient that stops converging pauses short of
+   its stop and reads the same point again, and it repeats such a pass with its window 0.37 mV
+   up. The core benches run the ladder's schematic until the stops are mended, and the item
+   stays on the pending list.
 
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is

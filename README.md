@@ -65,9 +65,11 @@ placed one at a time, with the wiring drawn as rectangles. `make layout` writes
 `build/gds/BLOCK.gds`, and `doc/layout.png` is drawn from those files by `scripts/plot_layout.py`
 (`make picture`). Each block has its own configuration of kind analog in `signoff/`, in which
 signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds one row on the
-block alone at tt, slow and fast. In `signoff/ledtrip.toml` the four blocks are simulated as
-extracted, while the top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads
-between blocks.
+block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
+latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
+wiring, because with the extracted ladder about one trip run in 60 stopped with a timestep too
+small on a decision at the threshold, which voids the run (doc/failures.rst, pending list). The
+top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
 |---|---|---|---|---|---|---|
