@@ -1,12 +1,12 @@
 * bisection of the rail between s_low and s_high in s_steps decisions of one transient
-* the first decision (15 ns) only settles, 3 mv above the first step or at the window's top. at the
-* first step itself it could sit right on the threshold straight after the operating point, and one
-* fast sample stopped there with a timestep too small at node vdd. a larger jump (64 mv) left
-* enough of itself on the taps to misdirect the coarse pass. the rail goes to the first step at
-* 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag is read at 44.5 ns + 20 ns k, where
-* the rail is stepped for the next one, 0.5 ns before the reset phase. the search state lives in
-* shell variables, because a vector set while the transient's plot is current would vanish with
-* that plot.
+* the first decision (15 ns) only settles, 3 mv above the first step or at the window's top. the
+* rail goes to the first step at 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag is
+* read at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the reset
+* phase. the search state lives in shell variables, because a vector set while the transient's
+* plot is current would vanish with that plot.
+* 1 ns into every decision the rail is nudged 0.05 mv up. a latch left balanced on the threshold
+* for 1.5 ns to 3 ns stopped ngspice with a timestep too small at node vdd in about one trip run
+* in 50, and the nudge tips it. a decision within 0.05 mv of the threshold can go either way.
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
 set s_stuck_flag = 0
@@ -23,9 +23,13 @@ alter vdrv dc = $s_rail_level
 delete all
 stop when time = 24.5n
 let s_step = 0
-while s_step lt s_steps - 1
-  let s_stop_time = 44.5n + 20n*s_step
+while s_step lt s_steps
+  let s_stop_time = 36.1n + 20n*s_step
   stop when time = $&s_stop_time
+  if s_step lt s_steps - 1
+    let s_stop_time = 44.5n + 20n*s_step
+    stop when time = $&s_stop_time
+  end
   let s_step = s_step + 1
 end
 let s_end_time = 44.5n + 20n*(s_steps - 1)
@@ -48,6 +52,16 @@ end
 
 * one bisection step a stop
 while $s_step_now lt $s_step_total
+  let s_time_now = time[length(time) - 1]
+  let s_time_due = 35.6n + 20n*$s_step_now
+  if s_time_now lt s_time_due
+    set s_stuck_flag = 1
+    break
+  end
+  let s_next = $s_rail_level + 0.00005
+  alter vrail dc = $&s_next
+  alter vdrv dc = $&s_next
+  resume
   let s_time_now = time[length(time) - 1]
   let s_time_due = 43.5n + 20n*$s_step_now
   if s_time_now lt s_time_due

@@ -68,7 +68,7 @@ signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds
 block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
 latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
 wiring, because with the extracted ladder about one trip run in 60 stopped with a timestep too
-small on a decision at the threshold, which voids the run (doc/failures.rst, pending list). The
+small on a decision at the threshold, which voids the run (Design failures, and the pending list). The
 top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
@@ -109,5 +109,5 @@ layouts are built:
 
     make test
 
-`make crossings` runs each block's shortest bench at the range crossings (doc/crossings.rst),
+`make crossings` runs each block's shortest bench at the range crossings (recorded in Range crossings),
 outside CI.
