@@ -232,9 +232,9 @@ The trip search of the first landing ran every step from a fresh operating point
 step as tripped when either of two decisions flagged. The present search (repair L5) was run
 against it once, nominal and with every block as its schematic, with ``signoff sim
 signoff/ledtrip.toml trip --corner tt --samples 0 --schematic`` and the same at slow on commit
-54e9f8e, and the first landing's bench with ``signoff sim
-signoff/ledtrip.toml trip --corner tt --samples 0`` and the same at slow on its own commit. Trip
-points are in volts, differences in millivolts.
+9d7c4fd, and the first landing's bench with ``signoff sim signoff/ledtrip.toml trip --corner tt
+--samples 0`` and the same at slow on its own commit. Trip points are in volts, differences in
+millivolts.
 
 .. list-table::
    :header-rows: 1
@@ -248,60 +248,62 @@ points are in volts, differences in millivolts.
      - Difference
    * - 0
      - 1.00084
-     - 1.00091
-     - +0.07
+     - 1.00073
+     - -0.11
      - 1.00091
      - 1.00091
      - +0.00
    * - 1
      - 1.01954
-     - 1.01944
-     - -0.10
+     - 1.01955
+     - +0.01
      - 1.01960
-     - 1.01964
-     - +0.04
+     - 1.01934
+     - -0.26
    * - 2
      - 1.04389
-     - 1.04380
-     - -0.09
+     - 1.04390
+     - +0.01
      - 1.04385
-     - 1.04400
-     - +0.15
+     - 1.04380
+     - -0.05
    * - 3
      - 1.06413
-     - 1.06414
-     - +0.01
+     - 1.06423
+     - +0.10
      - 1.06420
      - 1.06414
      - -0.06
    * - 4
      - 1.08528
-     - 1.08528
-     - +0.00
+     - 1.08537
+     - +0.09
      - 1.08535
      - 1.08528
      - -0.07
    * - 5
      - 1.10733
-     - 1.10728
-     - -0.05
+     - 1.10737
+     - +0.04
      - 1.10730
      - 1.10728
      - -0.02
    * - 6
      - 1.13027
-     - 1.13019
-     - -0.08
+     - 1.13028
+     - +0.01
      - 1.13024
      - 1.13020
      - -0.04
    * - 7
      - 1.15012
-     - 1.15003
-     - -0.09
+     - 1.15011
+     - -0.01
      - 1.15009
      - 1.15002
      - -0.07
 
-Every code agrees within 0.15 mV at both corners, inside the aim of 0.2 mV for this comparison.
-Each search resolves about 0.1 mV.
+Every code agrees within 0.11 mV but code 1 at slow, which reads 0.26 mV lower and misses the
+aim of 0.2 mV for this comparison. The miss stays on the pending list. Each search resolves
+about 0.1 mV, and the present one nudges the rail 0.05 mV up 1 ns into every decision (design
+failures, solver stops in the trip runs).

@@ -275,20 +275,21 @@ Timestep too small on a decision at the threshold
    above the first step (or at the window's top), and the rail goes to the first step before
    the next reset phase.
 
-Solver stops in the extracted trip runs
-   With the ladder extracted and KLU, trip runs stopped with a timestep too small at node vdd:
-   on a decision that sat right on the threshold, 1.5 ns to 3 ns after a falling clock edge (tt
-   samples 7 and 23 of the fourth CI run, 2 of 69 runs), or in the operating point of a pass
-   (slow sample 28 of the third). Each voided its run, and tt sample 7 had already read code 4
-   0.1 mV off. A larger Newton iteration limit (itl4 = 100) left the stop of sample 7 in place.
-   A shunt of 1 TOhm from every node to ground (rshunt = 1e12, at most 1.2 pA a node) removed all
-   four known stops, and gmin = 1e-10, abstol = 1e-10 or a 0.1 ns step limit each removed the one
-   they were tried on. In the next CI run with rshunt, slow sample 13 stopped the same way on
-   code 1 (1 of 51 runs), so the shunt moves the stops rather than removing them. The search
-   now checks the time of every read, because a transient that stops converging pauses short of
-   its stop and reads the same point again, and it repeats such a pass with its window 0.37 mV
-   up. The core benches run the ladder's schematic until the stops are mended, and the item
-   stays on the pending list.
+Solver stops in the trip runs
+   Trip runs stopped with a timestep too small at node vdd on a decision that sat right on the
+   threshold, 1.5 ns to 3 ns after a falling clock edge: tt samples 7 and 23 of the fourth CI run
+   (2 of 69 runs, ladder extracted, KLU), slow sample 13 of the fifth (1 of 51, with rshunt) and
+   tt sample 30 of the sixth (1 of 54, ladder from its schematic, no KLU). Slow sample 28 of the
+   third stopped in the operating point of a pass. Each stop voided its run, and tt sample 7 had
+   already read code 4 0.1 mV off. A larger Newton iteration limit (itl4 = 100) left the stop of
+   sample 7 in place. A shunt of 1 TOhm from every node to ground (rshunt = 1e12, at most 1.2 pA a
+   node) and gmin = 1e-10, abstol = 1e-10 or a 0.1 ns step limit each removed the stops they were
+   tried on, but the next runs stopped on other samples. The search now nudges the rail 0.05 mV up
+   1 ns into every decision, which tips a balanced latch. The four known stops (tt 7, 23 and 30,
+   slow 13) ran through with it, and it moved their trip points by -0.28 mV to -0.09 mV. The
+   search also checks the time of every read, because a transient that stops converging pauses
+   short of its stop and reads the same point again, and it repeats such a pass with its window
+   0.37 mV up. The configuration keeps rshunt.
 
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is

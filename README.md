@@ -67,8 +67,9 @@ placed one at a time, with the wiring drawn as rectangles. `make layout` writes
 signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds one row on the
 block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
 latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
-wiring, because with the extracted ladder about one trip run in 60 stopped with a timestep too
-small on a decision at the threshold, which voids the run (Design failures, and the pending list). The
+wiring, because a trip run with the extracted ladder takes about 2.6 times as long and has not
+been repeated since the search was made robust against solver stops (Design failures, and the
+pending list). The
 top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
