@@ -289,7 +289,9 @@ Solver stops in the trip runs
    slow 13) ran through with it, and it moved their trip points by -0.28 mV to -0.09 mV. The
    search also checks the time of every read, because a transient that stops converging pauses
    short of its stop and reads the same point again, and it repeats such a pass with its window
-   0.37 mV up. The configuration keeps rshunt.
+   0.37 mV up. The configuration keeps rshunt. Slow sample 27 still stops with the nudge, 3.2 ns
+   after a falling edge of code 0's fine pass. The seeds are fixed, so it stops in every run, and
+   the trip rows stand on the pending list with the figures of the other 89 runs.
 
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is

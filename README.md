@@ -91,7 +91,16 @@ and the wide-line spacing of Metal1 to Metal5 and TopMetal2. The smallest LU.b m
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Unless a row names another run, every figure below comes from `signoff run` inside `bash .ci/run`
+on a clean clone of commit 87245f9 with an empty HOME. In that run the tap mux, the latch and the
+capture latch are extracted, the ladder runs from its schematic, and the bench drivers are kit
+cells with their layout capacitance (signoff calls such runs "configured"). The whole-circuit
+benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows as
+schematic. Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each corner,
+given as the lower and upper end. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and
+fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail themselves.
+
+RESULTS_TABLE
 
 ## Set-up and run
 
