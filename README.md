@@ -100,7 +100,61 @@ schematic. Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at
 given as the lower and upper end. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and
 fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail themselves.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| trip error, largest over the codes | +-50 mV | -16.2 to 21.6 | -14.1 to 20.4 | -23.9 to 28.1 | pending: slow sample 27 stops ngspice, figures from the other 89 run logs |
+| trip error, smallest over the codes | +-50 mV | -18.0 to 14.8 | -16.6 to 14.1 | -26.2 to 21.4 | pending, as above |
+| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.02 | 1.08 | 0.99 | met |
+| latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.95 | | met |
+| trip hysteresis | <= 4 mV | 0.148 | 0.148 | 0.048 | met |
+| average supply current, 50 MHz | <= 20 uA | 15.7 | | | met |
+| test-mode code against direct sweep | <= 1 code | 0 | 0 | 0 | met |
+| model agreement on the trip point | <= 10 mV | | | | pending, no model yet |
+| droop and recovery, whole circuit | 0 wrong flags | 0 | | | met |
+| all eight codes at the corner's supply | 0 wrong flags | 0 | 0 | 0 | met |
+| logic bench around the model | 0 failures | | | | pending, no model yet |
+| logic reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 | | | met |
+| setup and hold slack, slow and fast, routing violations | >= 0 ns, 0 | | | | pending, no flow yet |
+| latch input offset sigma (stretch), 30 samples | <= 2.5 mV | 2.47 | | | met |
+| kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.109 | 0.109 | 0.080 | met |
+| nominal latch offset through the mux (own row) | +-0.5 mV | -0.09 | 0.03 | -0.21 | met |
+| mux on-resistance, latch as load (own row) | <= 5 kOhm | 0.37 | 3.29 | 0.29 | met |
+| mux leakage into the tap pin (own row) | <= 1 nA | 0.062 | 0.095 | 0.353 | met |
+| narrow-tail s3 or s5 over an 8 um tail, the larger (own row) | <= 0.9 | 0.70 | 0.70 | 0.74 | met |
+| direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
+
+The rows of the four drawn blocks are in the Layout section. The trip figures are mean +/- 3
+sigma over the samples that ran (population sigma), taken from the run logs of the CI run,
+because signoff voids the run that stopped and leaves both rows unmeasured. Without mismatch the
+trip error lies between -2.0 mV and +1.7 mV at tt and slow (nominal schematic runs of the trip
+bench), close to the ladder's unit grid. The plan allows the trip error mean to move by 2 mV from
+the schematic. Against the first landing's all-schematic figures it moved by +2.7 mV (largest,
+tt) and +2.8 mV (smallest, tt), which misses that budget; the cause was not separated.
+Latch noise referred to the rail has no estimate yet (pending).
+
+### Run time
+
+The CI run of commit 87245f9 took 21.6 minutes on 8 cores. The three testmode runs, which start
+first, set its length. Seconds are the median of each bench's runs in that CI run, with up to
+eight runs side by side.
+
+| bench | runs | cycles a run | seconds a run | seconds a cycle |
+|---|---|---|---|---|
+| testmode | 3 | 266 | 851 | 3.2 |
+| trip | 90 | about 64 | 46.5 | 0.73 |
+| latency | 3 | about 86 | 278 | 3.2 |
+| hyst | 3 | about 136 | 93 | 0.69 |
+| kick | 3 | 122 | 44 | 0.36 |
+| droop | 1 | 40 | 106 | 2.6 |
+| current | 1 | 30 | 84 | 2.8 |
+| supply | 3 | 17 | 45 | 2.7 |
+| offset | 33 | 19 | 31 | 1.6 |
+| decision | 1 | 22 | 17.5 | 0.8 |
+| tapmux | 3 | 14 | 7.5 | 0.54 |
+| tail | 3 | six threshold searches | 63 | |
+
+The whole-circuit benches (testmode, latency, droop, current, supply) carry the 45 logic cells on
+transistors. With the extracted ladder a trip run took 122 s, about 2.6 times as long.
 
 ## Set-up and run
 
