@@ -126,7 +126,7 @@ fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail
 The rows of the four drawn blocks are in the Layout section. The trip figures are mean +/- 3
 sigma over the samples that ran (population sigma), taken from the run logs of the CI run,
 because signoff voids the run that stopped and leaves both rows unmeasured. Without mismatch the
-trip error lies between -2.0 mV and +1.7 mV at tt and slow (nominal schematic runs of the trip
+trip error lies between -2.1 mV and +1.7 mV at tt and slow (nominal schematic runs of the trip
 bench), close to the ladder's unit grid. The plan allows the trip error mean to move by 2 mV from
 the schematic. Against the first landing's all-schematic figures it moved by +2.7 mV (largest,
 tt) and +2.8 mV (smallest, tt), which misses that budget; the cause was not separated.
