@@ -106,6 +106,12 @@ Mirrored taps and pads at the axis
    on an M1.b notch at the x bar. The taps are drawn once across the axis, one pSD covers the
    PMOS rows, stacked vias get 0.39 um Metal2 pads and the x bar is as wide as its via pad.
 
+Latch decision bench loaded with the old capture inputs
+   The latch's own decision bench stood in for the capture latch with 0.5 um gates after the
+   capture's set and clear devices had grown to 1 um, because both blocks were drawn at the same
+   time. The estimate now has 1 um gates, and the row gives 4.02 ns at slow and 1.0 V (extracted,
+   ``signoff run signoff/latch.toml``) against 3.99 ns before.
+
 Latch
 -----
 

@@ -13,9 +13,9 @@ below vdd and the pair runs at a high gm/ID. The gain that the pair integrates b
 cross-coupled devices take over divides their own mismatch. The tail bench shows it as the
 reference design "StrongARM latch comparator, PMOS input" does (section Key relations): a 10 mV
 source in series with the gate of M3 moves the input offset by s3 times 10 mV, and likewise s5 for
-M5. With the design's tail s3 is 0.73, 0.70 and 0.74 times its value with an 8 um tail at tt, slow
-and fast, and s5 is 0.57, 0.62 and 0.63 times (`tail` bench, a schematic copy of the latch with
-its extracted wire loads).
+M5. With the design's tail s3 is 0.70, 0.70 and 0.74 times its value with an 8 um tail at tt, slow
+and fast, and s5 is 0.59, 0.64 and 0.63 times (`tail` bench in the CI run named under Results, on
+a schematic copy of the latch with its extracted wire loads).
 
 ## Block diagram
 
