@@ -3,6 +3,11 @@ trip: rail trip point of every code against its nominal threshold
 .include benches/fixture.sp
 .include benches/core.sp
 
+* backward euler throughout. with gear's second order a latch balanced on the threshold stopped
+* ngspice with a timestep too small in about one run of 50, through the nudge of the search, and
+* the run was void. first order costs about twice the time.
+.option maxord=1
+
 .control
 set num_threads=1
 save v(flag) v(vdd) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
