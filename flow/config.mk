@@ -1,0 +1,25 @@
+export DESIGN_NAME = ledtrip_ctrl
+export DESIGN_NICKNAME = ledtrip_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(LEDTRIP_ROOT)/rtl/ledtrip_ctrl.sv
+export SDC_FILE = $(LEDTRIP_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# both Liberty corners, repaired and reported by the flow
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.6
+
+# Liberty fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# no decap cells among the fillers
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# per-corner slack after the final extraction
+export POST_FINAL_REPORT_TCL = $(LEDTRIP_ROOT)/flow/corner_slack.tcl
