@@ -52,7 +52,7 @@ rules: layout
 picture: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(GDS_BUILD)/*.gds -o doc/layout.png
 
-test: unit test-rtl rules signoff
+test: unit test-rtl test-logic rules signoff
 
 # each block's shortest bench once at the range crossings, outside CI; results go to doc/crossings.rst
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs
@@ -66,3 +66,13 @@ crossings: logic layout
 	  'for corner in $(CROSSING_CORNERS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
 	  --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
 	@grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+# the logic around the real-number model, on the rtl and on the synthesised netlist
+.PHONY: test-logic flow
+test-logic: $(LOGIC_BUILD)/ledtrip_ctrl.v
+	python3 tests/rtl/run_bench.py rtl/ledtrip_ctrl.sv --bench tests/rtl/tb_ledtrip_logic.sv
+	python3 tests/rtl/run_bench.py $(LOGIC_BUILD)/ledtrip_ctrl.v --bench tests/rtl/tb_ledtrip_logic.sv
+
+# the stock OpenROAD flow on the logic, in build/flow
+flow:
+	python3 flow/run_flow.py
