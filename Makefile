@@ -73,6 +73,8 @@ test-logic: $(LOGIC_BUILD)/ledtrip_ctrl.v
 	python3 tests/rtl/run_bench.py rtl/ledtrip_ctrl.sv --bench tests/rtl/tb_ledtrip_logic.sv
 	python3 tests/rtl/run_bench.py $(LOGIC_BUILD)/ledtrip_ctrl.v --bench tests/rtl/tb_ledtrip_logic.sv
 
-# the stock OpenROAD flow on the logic, in build/flow
+# the stock OpenROAD flow on the logic in build/flow, and the model bench on its routed netlist
 flow:
 	python3 flow/run_flow.py
+	python3 tests/rtl/run_bench.py build/flow/results/ihp-sg13g2/ledtrip_ctrl/base/6_final.v \
+	  --bench tests/rtl/tb_ledtrip_logic.sv

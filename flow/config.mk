@@ -6,7 +6,8 @@ export VERILOG_FILES = $(LEDTRIP_ROOT)/rtl/ledtrip_ctrl.sv
 export SDC_FILE = $(LEDTRIP_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# both Liberty corners, repaired and reported by the flow
+# Both Liberty corners are repaired and reported by the flow. The slow one is 1.08 V at 125 C, above
+# the 0.9 V end of the rail, so the logic below 1.08 V is seen only by the transistor-level benches.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 

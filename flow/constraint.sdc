@@ -10,7 +10,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# flag comes from the capture latch, at most 5.5 ns after the falling edge that starts a decision
+# flag follows the falling edge by the latch's decision time and the capture delay, within their
+# limits of 5 ns and 0.5 ns
 set_input_delay -clock clk -clock_fall -max 5.5 [get_ports flag]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports flag]
 

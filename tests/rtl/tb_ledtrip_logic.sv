@@ -96,7 +96,7 @@ module tb_ledtrip_logic;
             #0.1;
             expect_normal($sformatf("decode sel %0d", s));
 
-            // the second decision after the change sees the new tap
+            // two decisions on the new tap before the flag is read
             repeat (2) @(negedge clk);
             @(posedge clk);
             #0.1;
