@@ -3,10 +3,11 @@ trip: rail trip point of every code against its nominal threshold
 .include benches/fixture.sp
 .include benches/core.sp
 
-* backward euler throughout. with gear's second order a latch balanced on the threshold stopped
-* ngspice with a timestep too small in about one run of 50, through the nudge of the search, and
-* the run was void. first order costs about twice the time.
-.option maxord=1
+* truncation-error bound of gear's steps tightened from 7 to 2 (trtol). with the default, a latch
+* balanced on the threshold stopped ngspice with a timestep too small in about one run of 50 despite
+* the search's nudge, which voided the run. the tighter bound also moves the trip points by 0.1 mV to
+* 0.4 mV, to within 0.1 mV of backward euler at the same bound.
+.option trtol=2
 
 .control
 set num_threads=1
