@@ -296,8 +296,17 @@ Solver stops in the trip runs
    search also checks the time of every read, because a transient that stops converging pauses
    short of its stop and reads the same point again, and it repeats such a pass with its window
    0.37 mV up. The configuration keeps rshunt. Slow sample 27 still stops with the nudge, 3.2 ns
-   after a falling edge of code 0's fine pass. The seeds are fixed, so it stops in every run, and
-   the trip rows stand on the pending list with the figures of the other 89 runs.
+   after a falling edge of code 0's fine pass. The seeds are fixed, so it stops in every run.
+
+   That sample was rerun alone from its signoff deck. Both latch nodes o1 and o2 sat at 0.43 V,
+   9.6 mV apart, and rising together when Newton's iteration failed at 118.28 ns. Backward Euler
+   (maxord 1) ran it through, and six other samples that had stopped in earlier runs, but it
+   took 2.8 times as long as gear. An ``option maxord`` set between the stops of a running
+   transient did not take effect, so the first order could not be confined to the decisions.
+   Gear with its truncation-error bound tightened from 7 to 2 (trtol) ran all seven samples through
+   at 1.3 times the time of the default. The default bound had also read the trip points 0.1 mV to
+   0.4 mV low, and at trtol 2 gear and backward Euler agree within 0.1 mV (fast sample 17). The
+   trip bench runs with trtol 2.
 
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is
