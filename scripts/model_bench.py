@@ -379,6 +379,8 @@ def main():
         capture = read_values(log, ["set_ns", "clear_ns"])
         if min(capture.values()) <= 0:
             raise BenchError("a capture delay is not positive")
+        # h stays zero, because a latch run cannot set the previous decision without moving its slow
+        # input networks; the hyst bench measures the core's hysteresis itself
         parameters.update(V_OS=offset_from_threshold(latch["threshold"], vref), H=0.0, G=g,
                           T_0=t_0, TAU=tau, T_CAP=(capture["set_ns"] + capture["clear_ns"]) / 2 * 1e-9)
 
@@ -391,13 +393,13 @@ def main():
         model_trips = [trip_from_sweep(sweeps[c]) for c in range(CODES)]
 
         transistor_trips = read_trip_points(run_ngspice(project_deck(TRIP_DECK, header, netlist), "trip", work))
+        agreement, own = compare(model_trips, transistor_trips)
     except (BenchError, OSError) as error:
         sys.exit(f"model_bench: {error}")
 
     for c in range(CODES):
         print(f"model_trip_{c} = {model_trips[c]:.6f}")
         print(f"transistor_trip_{c} = {transistor_trips[c]:.6f}")
-    agreement, own = compare(model_trips, transistor_trips)
     print(f"model_err_mv = {agreement:.4f}")
     print(f"model_trip_err_mv = {own:.4f}")
 
