@@ -167,6 +167,8 @@ def latch_deck(header, netlist):
               "  if step = 0", "    let x = lo", "  end",
               "  if step = 1", "    let x = hi", "  end",
               "  alter vtap dc = $&x",
+              "  * set here, in the constant plot, so that the reads outlive destroy all",
+              "  let vn = -1", "  let vp = -1",
               "  tran 100p 32n",
               "  meas tran vnend find v(outn) at=31.5n",
               "  meas tran vpend find v(outp) at=31.5n",
@@ -207,10 +209,23 @@ def run_ngspice(text, name, work):
     (Path(work) / f"{name}.log").write_text(log)
     if run.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {run.returncode}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|timestep too small|interrupted due to error", line, re.IGNORECASE):
-            raise BenchError(f"{name}: ngspice reported: {line.strip()}")
+    problem = log_problem(log)
+    if problem:
+        raise BenchError(f"{name}: ngspice reported: {problem}")
     return run.stdout
+
+
+def log_problem(log):
+    """First line of an ngspice log that voids the run, or None.
+
+    A vector that a control block reads before it exists gives only a warning, and the block runs on.
+    The trip search's own stops print 'simulation interrupted', which is no problem.
+    """
+    for line in log.splitlines():
+        if re.search(r"\berror\b|timestep too small|interrupted due to error|is not available|no such vector",
+                     line, re.IGNORECASE):
+            return line.strip()
+    return None
 
 
 def read_values(log, names):

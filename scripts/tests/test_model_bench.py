@@ -134,6 +134,22 @@ def test_project_deck_puts_the_corner_first_and_inlines_every_include():
     assert any("stop when time" in line for line in deck)
 
 
+@pytest.mark.parametrize("line", [
+    "Error: measure  tl  trig(TARG) : out of interval",
+    "doAnalyses: TRAN:  Timestep too small; time = 3.5e-08, timestep = 1.25e-22: trouble with node \"vdd\"",
+    "Warning from checkvalid: vector vn is not available or has zero length.",
+    "tran simulation(s) aborted; simulation interrupted due to error!",
+])
+def test_log_problems_void_the_run(line):
+    assert mb.log_problem(f"Circuit: deck\n{line}\nthreshold = 0.3\n") == line
+
+
+def test_search_stops_are_no_problem():
+    log = (CASES / "trip.log").read_text()
+    assert "simulation interrupted" in log
+    assert mb.log_problem(log) is None
+
+
 def test_missing_include_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include benches/no_such_file.sp\n.end\n")
