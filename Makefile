@@ -66,3 +66,45 @@ crossings: logic layout
 	  'for corner in $(CROSSING_CORNERS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
 	  --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
 	@grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+# longer sweeps, outside CI; runs go to build/signoff/sweep.NAME and their tables to build/sweeps
+# a failed run stays in its table with its log, and the target fails once the table is written
+SWEEP_BUILD := build/sweeps
+SWEEP_TEMPERATURES := -20,0,27,70,110
+SWEEP_SUPPLIES := 0.9,1.0,1.1,1.2,1.32
+SWEEP_PERIODS := 100e-9,40e-9,20e-9
+
+.PHONY: sweep-temperature sweep-current sweep-decision datasheet-plots
+
+sweep-temperature: logic layout
+	mkdir -p $(SWEEP_BUILD)
+	@signoff sim benches/sweeps.toml trip --corner tt --at temp=$(SWEEP_TEMPERATURES) -j 2 \
+	  --out build/signoff/sweep.temperature > $(SWEEP_BUILD)/temperature.log 2>&1; status=$$?; \
+	echo "signoff sim exit $$status" >> $(SWEEP_BUILD)/temperature.log; \
+	python3 scripts/plot_datasheet.py table --temperature build/signoff/sweep.temperature \
+	  -o $(SWEEP_BUILD)/temperature.txt && test $$status -eq 0
+
+sweep-current: logic layout
+	mkdir -p $(SWEEP_BUILD)
+	@signoff sim benches/sweeps.toml current --corner tt --at vdd=$(SWEEP_SUPPLIES) -j 2 \
+	  --out build/signoff/sweep.supply > $(SWEEP_BUILD)/supply.log 2>&1; supply=$$?; \
+	echo "signoff sim exit $$supply" >> $(SWEEP_BUILD)/supply.log; \
+	signoff sim benches/sweeps.toml current_rate --corner tt --at period=$(SWEEP_PERIODS) -j 2 \
+	  --out build/signoff/sweep.rate > $(SWEEP_BUILD)/rate.log 2>&1; rate=$$?; \
+	echo "signoff sim exit $$rate" >> $(SWEEP_BUILD)/rate.log; \
+	python3 scripts/plot_datasheet.py table --supply build/signoff/sweep.supply --rate build/signoff/sweep.rate \
+	  -o $(SWEEP_BUILD)/current.txt && test $$supply -eq 0 -a $$rate -eq 0
+
+sweep-decision: logic layout
+	mkdir -p $(SWEEP_BUILD)
+	@signoff sim benches/sweeps.toml decision_overdrive --corner slow --at vdd=1.0 \
+	  --out build/signoff/sweep.decision > $(SWEEP_BUILD)/decision.log 2>&1; status=$$?; \
+	echo "signoff sim exit $$status" >> $(SWEEP_BUILD)/decision.log; \
+	python3 scripts/plot_datasheet.py table --decision build/signoff/sweep.decision \
+	  -o $(SWEEP_BUILD)/decision.txt && test $$status -eq 0
+
+# the datasheet's plots, from the CI run of signoff/ledtrip.toml and the sweeps above
+datasheet-plots:
+	python3 scripts/plot_datasheet.py plots --trip build/signoff/ledtrip --latency build/signoff/ledtrip \
+	  --decision build/signoff/sweep.decision --current build/signoff/sweep.supply \
+	  --rate build/signoff/sweep.rate -o doc
