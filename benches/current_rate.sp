@@ -3,17 +3,18 @@ current_rate: average rail current against clock rate, normal mode, code 3
 .include benches/fixture.sp
 .include benches/whole.sp
 
+.csparam vddc={vdd}
 .csparam periodc={period}
 
 .control
 set num_threads=1
 save i(vrail)
-alter @vsel0[pwl] = [ 0 1.2 1u 1.2 ]
-alter @vsel1[pwl] = [ 0 1.2 1u 1.2 ]
+alter @vsel0[pwl] = [ 0 $&vddc 1u $&vddc ]
+alter @vsel1[pwl] = [ 0 $&vddc 1u $&vddc ]
 
 * clock at the swept period, edges and start as in the current bench
 let s_high = periodc/2 - 100p
-alter @vclk[pulse] = [ 0 1.2 5n 100p 100p $&s_high $&periodc ]
+alter @vclk[pulse] = [ 0 $&vddc 5n 100p 100p $&s_high $&periodc ]
 
 * 10 settling cycles, then 20 averaged
 let s_from = 5n + 10*periodc

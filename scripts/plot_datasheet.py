@@ -104,14 +104,27 @@ def runs(folder, bench):
 
 
 def netlists(folder):
-    """Blocks that the runs simulated from extracted netlists, by the files that signoff keeps."""
-    return sorted(path.stem for path in (Path(folder) / "netlists").glob("*.spice")
-                  if not path.stem.startswith("sg13g2_"))
+    """Blocks simulated extracted and from their schematics, by the netlists that signoff keeps."""
+    extracted, schematic = [], []
+    for path in sorted((Path(folder) / "netlists").glob("*.spice")):
+        name = path.name[:-len(".spice")]
+        if name.startswith("sg13g2_"):
+            continue
+        if name.endswith(".schematic"):
+            schematic.append(name[:-len(".schematic")])
+        else:
+            extracted.append(name)
+    return extracted, schematic
 
 
 def source_note(folder, what):
-    extracted = netlists(folder)
-    blocks = ", ".join(extracted) + " extracted" if extracted else "every block from its schematic"
+    extracted, schematic = netlists(folder)
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(", ".join(schematic) + " from the schematic")
+    blocks = "; ".join(parts) if parts else "netlists not recorded"
     return f"{what}, {folder} ({blocks})"
 
 
@@ -273,8 +286,8 @@ def plot_trip(folder, out):
             print(f"{corner}: samples {names} failed and are left out", file=sys.stderr)
         axes.plot(codes, mean, "o-", color=colour, label=label)
         axes.fill_between(codes, low, high, color=colour, alpha=0.2)
-    for limit in (-TRIP_LIMIT_MV, TRIP_LIMIT_MV):
-        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    for limit, label in ((TRIP_LIMIT_MV, "limit"), (-TRIP_LIMIT_MV, None)):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8, label=label)
     axes.set_xlabel("code")
     axes.set_ylabel("trip error at the rail (mV)")
     axes.set_title("Trip error, mean and mean +/- 3 sigma")
@@ -290,7 +303,7 @@ def plot_latency(folder, out):
     for run in runs(folder, "latency"):
         curve = latency_curve(run)
         axes.plot(curve[:, 0], curve[:, 1], "o-", color=CORNER_COLOURS.get(run.corner), label=run.corner)
-    axes.axhline(LATENCY_LIMIT_CYCLES, color="black", linestyle="--", linewidth=0.8)
+    axes.axhline(LATENCY_LIMIT_CYCLES, color="black", linestyle="--", linewidth=0.8, label="limit")
     axes.set_xlabel("falling clock edge after the tap crossing (ns)")
     axes.set_ylabel("latency (cycles)")
     axes.set_title("Droop latency against clock phase, code 0")

@@ -150,3 +150,13 @@ def test_plots_written(tmp_path):
     out = tmp_path / "out"
     assert plot_datasheet.main(["plots", "--trip", str(tmp_path), "-o", str(out)]) == 0
     assert (out / "trip_error.png").stat().st_size > 1000
+
+
+def test_source_names_extracted_and_schematic_blocks(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    for name in ("latch.spice", "ladder.schematic.spice", "sg13g2_buf_1.spice"):
+        (tmp_path / "netlists" / name).write_text("")
+    note = plot_datasheet.source_note(tmp_path, "trip runs")
+    assert "latch extracted" in note
+    assert "ladder from the schematic" in note
+    assert "sg13g2" not in note
