@@ -109,6 +109,8 @@ def netlists(folder):
     for path in sorted((Path(folder) / "netlists").glob("*.spice")):
         name = path.name[:-len(".spice")]
         if name.startswith("sg13g2_"):
+            if name.endswith(".schematic") and "kit logic cells" not in schematic:
+                schematic.append("kit logic cells")
             continue
         if name.endswith(".schematic"):
             schematic.append(name[:-len(".schematic")])
@@ -123,7 +125,7 @@ def source_note(folder, what):
     if extracted:
         parts.append(", ".join(extracted) + " extracted")
     if schematic:
-        parts.append(", ".join(schematic) + " from the schematic")
+        parts.append(", ".join(schematic) + " from schematic netlists")
     blocks = "; ".join(parts) if parts else "netlists not recorded"
     return f"{what}, {folder} ({blocks})"
 
@@ -347,9 +349,11 @@ def plot_current(supply_folder, rate_folder, out):
     left.set_title("50 MHz")
     right.plot(rate[:, 0], rate[:, 1], "o-")
     right.set_xlabel("clock (MHz)")
-    right.set_title("1.2 V")
+    supplies = sorted({run.setting("vdd") for run in runs(rate_folder, "current_rate")})
+    right.set_title(", ".join(f"{vdd:g} V" for vdd in supplies))
     for axes in (left, right):
-        axes.axhline(CURRENT_LIMIT_UA, color="black", linestyle="--", linewidth=0.8)
+        axes.axhline(CURRENT_LIMIT_UA, color="black", linestyle="--", linewidth=0.8, label="limit, 50 MHz")
+        axes.legend(fontsize=8, loc="lower right")
         axes.grid(alpha=0.3)
     figure.suptitle("Supply current, tt, 27 C")
     source = source_note(supply_folder, "supply sweep") + "; " + source_note(rate_folder, "rate sweep")

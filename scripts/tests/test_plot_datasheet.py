@@ -158,5 +158,5 @@ def test_source_names_extracted_and_schematic_blocks(tmp_path):
         (tmp_path / "netlists" / name).write_text("")
     note = plot_datasheet.source_note(tmp_path, "trip runs")
     assert "latch extracted" in note
-    assert "ladder from the schematic" in note
+    assert "ladder from schematic netlists" in note
     assert "sg13g2" not in note
