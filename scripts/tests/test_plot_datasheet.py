@@ -160,3 +160,18 @@ def test_source_names_extracted_and_schematic_blocks(tmp_path):
     assert "latch extracted" in note
     assert "ladder from schematic netlists" in note
     assert "sg13g2" not in note
+
+
+def test_every_plot_written(tmp_path):
+    write_run(tmp_path, "latency", "tt", ["phase -1e-09 s: 1.02 cycles", "latency_cycles = 1.02"])
+    write_run(tmp_path, "decision_overdrive", "slow_vdd_1.0",
+              ["overdrive 2 mV: 3.9 ns below, 4.1 ns above", "threshold_offset_mv = 0.1"], {"vdd": 1.0})
+    for vdd, current in ((0.9, 10.9), (1.2, 15.7)):
+        write_run(tmp_path, "current", f"tt_vdd_{vdd}", [f"i_avg_ua = {current}"], {"vdd": vdd})
+    write_run(tmp_path, "current_rate", "tt_period_2e-08", ["clock_mhz = 50", "i_avg_ua = 15.7"], {"vdd": 1.2})
+    out = tmp_path / "out"
+    arguments = ["plots", "--latency", str(tmp_path), "--decision", str(tmp_path), "--current", str(tmp_path),
+                 "--rate", str(tmp_path), "-o", str(out)]
+    assert plot_datasheet.main(arguments) == 0
+    for name in ("latency_phase.png", "decision_overdrive.png", "supply_current.png"):
+        assert (out / name).stat().st_size > 1000
