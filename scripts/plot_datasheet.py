@@ -25,6 +25,7 @@ TRIP_POINT = re.compile(r"^trip point of code (\d+) at (\S+) V$")
 PHASE = re.compile(r"^phase (\S+) s: (\S+) cycles$")
 OVERDRIVE = re.compile(r"^overdrive (\S+) mV: (\S+) ns below, (\S+) ns above$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
+SIMULATOR_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted")
 
 
 class InputError(Exception):
@@ -89,6 +90,11 @@ class Run:
         """Why the run gave no result, or None when every named figure is printed."""
         if self.lines is None:
             return "no run.log"
+
+        # a search can print its figures after a transient stopped, and signoff voids such a run
+        for line in self.lines:
+            if SIMULATOR_ERROR.search(line):
+                return f"ngspice: {line.strip()[:120]}"
         missing = [name for name in names if name not in self.figures()]
         if missing:
             return "no " + ", ".join(missing)
@@ -275,7 +281,7 @@ def save(figure, path, source):
 def plot_trip(folder, out):
     plt = pyplot()
     samples, failed = trip_samples(folder)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    figure, axes = plt.subplots(figsize=(8.4, 4.2))
     codes = np.arange(CODES)
     for corner in sorted(samples, key=lambda name: list(CORNER_COLOURS).index(name) if name in CORNER_COLOURS else 9):
         mean, low, high = band(samples[corner])
@@ -285,7 +291,7 @@ def plot_trip(folder, out):
         if corner in failed:
             names = ", ".join(str(run.sample) for run in failed[corner])
             label += f" (sample {names} failed)"
-            print(f"{corner}: samples {names} failed and are left out", file=sys.stderr)
+            print(f"{corner}: failed samples left out: {names}", file=sys.stderr)
         axes.plot(codes, mean, "o-", color=colour, label=label)
         axes.fill_between(codes, low, high, color=colour, alpha=0.2)
     for limit, label in ((TRIP_LIMIT_MV, "limit"), (-TRIP_LIMIT_MV, None)):
@@ -293,7 +299,7 @@ def plot_trip(folder, out):
     axes.set_xlabel("code")
     axes.set_ylabel("trip error at the rail (mV)")
     axes.set_title("Trip error, mean and mean +/- 3 sigma")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
     axes.grid(alpha=0.3)
     save(figure, Path(out) / "trip_error.png", source_note(folder, "trip runs"))
     plt.close(figure)

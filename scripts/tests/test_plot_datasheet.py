@@ -48,9 +48,12 @@ def test_failed_sample_left_out_and_named(tmp_path):
     for sample in (1, 2, 3):
         write_run(tmp_path, "trip", f"slow_sample_{sample}", trip_lines([float(sample)] * 8))
     write_run(tmp_path, "trip", "slow_sample_4", trip_lines([0.5] * 8)[:4])
+    stopped = trip_lines([0.5] * 8)
+    stopped.insert(3, 'doAnalyses: TRAN:  Timestep too small; time = 1.18e-07: trouble with node "vdd"')
+    write_run(tmp_path, "trip", "slow_sample_5", stopped)
     samples, failed = plot_datasheet.trip_samples(tmp_path)
     assert len(samples["slow"]) == 3
-    assert [run.sample for run in failed["slow"]] == [4]
+    assert [run.sample for run in failed["slow"]] == [4, 5]
 
 
 def test_missing_trip_runs_fail(tmp_path):
