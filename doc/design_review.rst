@@ -304,6 +304,15 @@ millivolts.
      - -0.07
 
 Every code agrees within 0.11 mV but code 1 at slow, which reads 0.26 mV lower and misses the
-aim of 0.2 mV for this comparison. The miss stays on the pending list. Each search resolves
-about 0.1 mV, and the present one nudges the rail 0.05 mV up 1 ns into every decision (design
-failures, solver stops in the trip runs).
+aim of 0.2 mV for this comparison. The present search was run again after its truncation bound
+was tightened (design failures, solver stops in the trip runs) and read the same 16 points.
+
+Code 1 at slow was then held at fixed rail levels for ten decisions each (nominal, every block as
+its schematic, scratch decks made from the signoff deck of that run). At 1.01924 V every decision
+flags, at 1.01934 V and 1.01944 V the decisions alternate between flag and no flag, at 1.01954 V
+one decision in ten flags, and at 1.01964 V none does. The trip point is therefore a band about
+0.2 mV wide in which the last decision's kickback pushes the next one the other way. The present
+search, one decision a step, reads the lower edge of that band. The first landing's search
+counted a step as tripped when either of two decisions flagged and read its upper edge. The
+0.26 mV is the width of the band and not an error of either search, so the aim stays missed at
+this one point and no further repair is made.
