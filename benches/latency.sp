@@ -5,7 +5,7 @@ latency: droop latency from a 5 ns rail edge to the flag, whole monitor in norma
 
 .control
 set num_threads=1
-save v(flag) v(xdut.xcore.tap) v(xdut.xcore.ref)
+save v(flag) v(clk) v(xdut.xcore.tap) v(xdut.xcore.ref)
 
 setplot const
 let s_low = 1 - 0.064
@@ -34,7 +34,9 @@ let s_delay = $s_cross_time - s_edge_start
 let s_tap_cross = ($s_cross_time - s_edge_end)*1e9
 echo "tap_cross_ns = $&s_tap_cross"
 
-* clock phases: falling edge at 45 ns placed from 3 ns before the crossing, 0.5 ns apart, then 2 ns apart
+* clock phases: the crossing placed against the source's falling edge at 55.05 ns, from 3 ns after
+* it (the edge 3 ns early) in 0.5 ns steps, then 2 ns apart over the rest of the cycle. the phase
+* printed is the clk pin's own falling edge, after the two buffers, less the crossing time.
 alter @vclk[pulse] = [ 0 1.2 5n 100p 100p 9.9n 20n ]
 let s_phases = vector(15)
 let s_index = 0
@@ -51,17 +53,20 @@ let s_worst = 0
 let s_index = 0
 while s_index lt 15
   let s_phase = s_phases[s_index]
-  let s_edge_start = 45n - s_phase - s_delay
+  let s_edge_start = 55.05n - s_phase - s_delay
   let s_edge_end = s_edge_start + 5n
   let s_stop = s_edge_end + 50n
   alter @vstep[pwl] = [ 0 0.1 $&s_edge_start 0.1 $&s_edge_end -0.01 1u -0.01 ]
   tran 0.2n $&s_stop
   meas tran s_flag_time when v(flag)=0.5 rise=1 td=$&s_edge_start > /dev/null
+  meas tran s_pin_fall when v(clk)=0.5 fall=1 td=54n > /dev/null
   set s_flag_at = "$&s_flag_time"
+  set s_pin_at = "$&s_pin_fall"
   destroy all
   setplot const
   let s_cycles = ($s_flag_at - s_edge_end)/20n
-  echo "phase $&s_phase s: $&s_cycles cycles"
+  let s_pin_phase = $s_pin_at - (55.05n - s_phase)
+  echo "phase $&s_pin_phase s: $&s_cycles cycles"
   if s_cycles gt s_worst
     let s_worst = s_cycles
   end

@@ -322,3 +322,40 @@ Bench order does not set the run order
    The testmode bench was moved to the head of the configuration so that its three long runs
    would start beside the trip samples. The runs still follow the order of the rows, which the
    limits file sets, so the testmode runs start last and leave five cores idle.
+
+Latency phases placed against a falling edge that was not there
+   The latency bench placed the tap crossing against a falling clock edge at 45 ns, but the
+   source's falling edges are at 15.05 ns + 20 ns k. Its 0.5 ns steps therefore sat 7 ns to 10 ns
+   after the crossing, and the worst phase, an edge just before the crossing, fell between two
+   points 2 ns apart. The crossing is now placed against the edge at 55.05 ns, and the bench
+   prints the phase of the clk pin's own edge after the buffers. At slow the worst latency went
+   from 1.082 to 1.105 cycles (``signoff sim signoff/ledtrip.toml latency --corner slow``).
+
+Model and noise benches
+-----------------------
+
+Decisions timed from the operating point
+   At slow the first decision after the operating point took 5.5 ns at 20 mV, and at 2 mV the
+   latch output had not crossed after 8 ns. The model bench now times the second decision,
+   after a settling one.
+
+Capture delay read inside the latch deck
+   The settling decision had already set the flag to the value that the timed decision
+   gave, so the flag never moved. The capture delay comes from the capture bench's own deck.
+
+Threshold search returned exactly vref
+   Removing the lines that set the read vectors before ``destroy all`` let the reads vanish,
+   and ngspice only warned. The search returned a threshold of exactly vref (an offset of 0).
+   The lines are back, and a run whose log reads a missing vector fails.
+
+Figure taken as lacking its unit
+   signoff took ``model_err_mv`` = 0.225 as a value that lacks its unit prefix and left the
+   row unmeasured. The bench lists the figure under ``as_printed``.
+
+Noise run saved nothing
+   The ``save`` list of the transient that finds the integration window stayed in force for
+   the noise analysis. A ``delete all`` now follows the transient.
+
+Noise input without an AC value
+   The input source of ``.noise`` needs an AC value. The supply source carries ``ac 1``, set to
+   0 before the impedance run.
