@@ -138,7 +138,9 @@ landing. The cases were worked from those figures, and no simulation was run in 
      - serious
      - The ladder's layout script places from the generator's counts, and the fault's
        build reruns both. A second fault entry fails the model's own trip-error row.
-     - the two fault entries with the model
+     - the faults ``ladder_short_chain`` (``signoff/ladder.toml``, caught by the tap error)
+       and ``ladder_short_chain_model`` (``signoff/ledtrip.toml``, caught by the model's own
+       trip row), both caught in the CI run of ba72743
    * - D4
      - The tail row fails at fast by the first landing's gains (1.10 against 1.15).
      - serious
@@ -167,7 +169,8 @@ landing. The cases were worked from those figures, and no simulation was run in 
      - minor
      - The noise bench biases the pair and tail with both drains held at the
        mid-integration voltage, and the logic bench's model uses ideal parameters.
-     - ``noise`` and ``logic`` benches
+     - ``noise`` bench with its own row on the tap's thermal noise, and the ``logic`` bench
+       around the model's default parameters
 
 Repairs after the first landing
 -------------------------------

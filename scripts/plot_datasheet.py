@@ -312,7 +312,7 @@ def plot_latency(folder, out):
         curve = latency_curve(run)
         axes.plot(curve[:, 0], curve[:, 1], "o-", color=CORNER_COLOURS.get(run.corner), label=run.corner)
     axes.axhline(LATENCY_LIMIT_CYCLES, color="black", linestyle="--", linewidth=0.8, label="limit")
-    axes.set_xlabel("clock phase as the latency bench prints it (ns)")
+    axes.set_xlabel("clk pin falling edge less the tap crossing (ns)")
     axes.set_ylabel("latency (cycles)")
     axes.set_title("Droop latency against clock phase, code 0")
     axes.legend(fontsize=8)

@@ -1,0 +1,739 @@
+ledtrip droop monitor
+=====================
+
+ledtrip watches the 1.2 V core rail of an accelerator die and raises ``flag`` when the rail falls
+below one of eight programmed thresholds. It is built in IHP SG13G2 with sg13_lv MOS devices and
+runs from the rail that it watches. Once per cycle of a 50 MHz clock a PMOS-input StrongARM latch
+compares a tap of an rhigh ladder with a 0.3 V reference from outside. A capture latch holds the
+decision until the next one, and a small block of logic decodes the threshold code and runs a
+production test that returns the trip point as a code.
+
+Design
+------
+
+The ladder is a divider of about 300 kOhm from vdd to vss, made of 95 identical rhigh units
+(2.6 um x 7.52 um, 4.12 kOhm) in series and parallel, so that sheet resistance, head resistance,
+temperature and area-dependent mismatch cancel in every tap ratio. Tap c sits at the ratio
+k_c = 0.3 V / V_c, where V_c is the threshold of code c. Kit MIM capacitors from each tap to vdd
+and to vss, in the ratio k_c to 1 - k_c, make it a compensated divider, so the tap follows a rail
+edge at once instead of through the ladder's time constant. A replica ladder of the same units,
+with both ends on vref, gives the reference input the same source impedance and capacitance as
+the tap input at every code, so the latch's kickback is common mode.
+
+The tap mux passes the selected tap to the latch's ``inn`` input and the matching replica tap to
+``inp`` through sixteen transmission gates on one one-hot enable. The latch decides ``tap < ref``
+on the falling clock edge, that is, the rail below the threshold, and pulls ``outn`` low, which
+sets the capture latch. The latch's tail device is deliberately narrow (0.8/0.13 um). While the input pair
+integrates, the tail limits the current, the pair's common source settles well below vdd, and the
+pair works at a high gm/ID. The gain that the pair integrates before the cross-coupled devices
+take over divides their own mismatch, which the tail bench shows as an offset sensitivity 0.70 to
+0.74 times that of the same latch with an 8 um tail.
+
+.. list-table:: Thresholds
+   :header-rows: 1
+
+   * - Code
+     - Threshold (V)
+     - Tap ratio k_c, drawn
+     - Grid error, rail-referred (mV)
+   * - 0
+     - 1.0000
+     - 0.29977
+     - +0.76
+   * - 1
+     - 1.0214
+     - 0.29428
+     - -1.99
+   * - 2
+     - 1.0429
+     - 0.28741
+     - +0.93
+   * - 3
+     - 1.0643
+     - 0.28192
+     - -0.16
+   * - 4
+     - 1.0857
+     - 0.27643
+     - -0.45
+   * - 5
+     - 1.1071
+     - 0.27094
+     - +0.12
+   * - 6
+     - 1.1286
+     - 0.26545
+     - +1.60
+   * - 7
+     - 1.1500
+     - 0.26087
+     - +0.00
+
+The drawn ratios and grid errors are printed by the ladder generator (``python3
+scripts/ladder_units.py --check``). The grid error is the rail-referred distance between the
+threshold and the trip point that the drawn ratio gives with an ideal comparator.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Monitored rail and ground. Every block, the logic included, runs from vdd.
+   * - vref
+     - input
+     - 0.3 V reference. It carries no DC current.
+   * - clk
+     - input
+     - 50 MHz clock at rail swing. High resets the latch, and the falling edge starts a decision.
+   * - sel[2:0]
+     - input
+     - Threshold code in normal mode. Static.
+   * - test_en
+     - input
+     - High selects test mode. Asynchronous to clk.
+   * - rst_n
+     - input
+     - Asynchronous reset of the logic, active low.
+   * - flag
+     - output
+     - High while the last decision saw the rail below the threshold.
+   * - code[2:0]
+     - output
+     - First code that tripped in test mode.
+   * - done, hit
+     - output
+     - Test sequence finished, and a trip was seen.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply (the monitored rail)
+     - 0.9
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 110
+     - C
+   * - vref
+     -
+     - 0.300
+     -
+     - V
+   * - vref source impedance, as the benches drive it
+     -
+     - 5 kOhm with 1 pF
+     -
+     -
+   * - Clock frequency
+     -
+     - 50
+     -
+     - MHz
+   * - Clock edges, as the benches drive them (two kit buffers from 100 ps source edges)
+     -
+     - 0.1
+     -
+     - ns
+
+The specification's three corners combine process, supply and temperature: tt (1.2 V, 27 C), slow
+(ss MOS, wcs passives, 0.9 V, -20 C) and fast (ff MOS, bcs passives, 1.32 V, 110 C). The rows that
+take the rail as their input search or hold the rail themselves and keep the corner's process and
+temperature.
+
+Operation
+---------
+
+Normal mode
+   With test_en low, sel[2:0] selects the tap through a combinational decoder. Each falling clk
+   edge starts a decision, and flag changes only after a falling edge, by the decision time and
+   the capture delay. A rising edge resets the latch while the capture latch holds flag. The flag
+   is valid from the first decision after the clock starts, and a stopped clock holds the last
+   decision.
+
+Test mode
+   With test_en high the sequencer steps the code from 0 with the rail held. The first rising clk
+   edge after entry only arms the sequencer. Each code then dwells 4 cycles, and flag is sampled
+   on the rising edge at the end of the dwell, midway through its valid window. The first code
+   with flag high is held in code[2:0] with hit and done high, so the result for code k comes on
+   rising edge 1 + 4 (k + 1) after entry. With no trip through code 7, done rises with hit low.
+   Leaving test mode returns the mux to sel at once and clears the sequencer, so every entry
+   starts again at code 0. While test_en is high, flag follows the stepped codes and is no droop
+   alarm.
+
+Timing
+------
+
+.. list-table:: Timing at 50 MHz
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Rail sampled after the clk pin falls
+     - 0.3 to 0.8
+     - 0.7 to 1.2
+     - 0.3 to 0.8
+     - ns
+   * - Latch decision, 2 mV overdrive, 1.0 V supply, clk pin to output at half the supply
+     -
+     - 3.96
+     -
+     - ns
+   * - Capture delay, latch output to flag, the slower of set and clear
+     - 0.13
+     - 0.40
+     - 0.09
+     - ns
+   * - Droop latency, worst clock phase
+     - 1.07
+     - 1.10
+     - 1.03
+     - cycles
+
+The latch decides on the falling edge of clk and resets while clk is high, so a decision has
+10 ns to complete. The first row brackets the instant at which the latch takes the rail, from the
+latency bench's clock phases 0.5 ns apart. A falling edge the lower figure ahead of the tap's
+crossing of the reference still catches the crossing in that decision, and an edge the upper
+figure ahead misses it and flags one cycle later. The worst latency is that missed case, about
+one cycle plus the decision and capture delays. The logic samples flag on the rising
+edge, 10 ns after the falling edge. At 0.9 V and the slow corner a 2 mV decision takes about
+6.8 ns by the model's fit (below), which still completes before clk rises.
+
+The decision-time row comes from the ``decision`` bench (latch with the capture latch as load),
+the capture delay from the capture latch's own configuration, and the latency from the whole
+monitor with its logic, all in the CI run named under Characteristics.
+
+Characteristics
+---------------
+
+Every figure below comes from ``signoff run`` inside ``bash .ci/run`` on a clean clone of commit
+ba72743 with an empty HOME, unless its row names another run. The source column says what was
+simulated:
+
+- partly extracted: the core with the tap mux, the latch and the capture latch from their
+  extracted layouts, the ladder from its schematic with estimated tap wiring, and the logic's kit
+  cells from their schematic netlists (signoff labels these rows schematic);
+- extracted: the block alone, from its extracted layout;
+- model: the real-number model, with parameters fitted from partly extracted block runs;
+- RTL: the logic in Icarus, its synthesised netlist around the model;
+- routed: the logic after the kit's OpenROAD flow, timed at its slow and fast Liberty corners.
+
+Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each corner, given as the
+lower and upper ends.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Trip error, largest over the codes (mV)
+     - +-50
+     - -16.4 to 21.8
+     - -14.4 to 20.4
+     - -24.0 to 28.3
+     - partly extracted
+   * - Trip error, smallest over the codes (mV)
+     - +-50
+     - -18.3 to 15.2
+     - -16.6 to 14.0
+     - -26.2 to 21.5
+     - partly extracted
+   * - Droop latency, worst clock phase (cycles)
+     - <= 2
+     - 1.07
+     - 1.10
+     - 1.03
+     - partly extracted
+   * - Latch decision time, 2 mV, 1.0 V (ns)
+     - <= 5
+     -
+     - 3.96
+     -
+     - extracted latch and capture
+   * - Trip hysteresis (mV)
+     - <= 4
+     - 0.148
+     - 0.148
+     - 0.048
+     - partly extracted
+   * - Average supply current, 50 MHz (uA)
+     - <= 20
+     - 15.7
+     -
+     -
+     - partly extracted
+   * - Test-mode code against a direct sweep (codes)
+     - <= 1
+     - 0
+     - 0
+     - 0
+     - partly extracted
+   * - Model against transistors on the trip point, worst code (mV)
+     - <= 10
+     - 0.14
+     - 0.51
+     - 0.23
+     - model
+   * - Droop and recovery, code 0 (wrong flags)
+     - 0
+     - 0
+     -
+     -
+     - partly extracted
+   * - All eight codes at the corner's supply (wrong flags)
+     - 0
+     - 0
+     - 0
+     - 0
+     - partly extracted
+   * - Logic bench around the model (failures)
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Logic reset test, outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+   * - Setup slack, slow and fast Liberty (ns)
+     - >= 0
+     - 3.89 and 4.20
+     -
+     -
+     - routed
+   * - Hold slack, slow and fast Liberty (ns)
+     - >= 0
+     - 0.39 and 0.10
+     -
+     -
+     - routed
+   * - Detailed routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed
+   * - Latch input offset sigma, 30 samples (mV, stretch)
+     - <= 2.5
+     - 2.47
+     -
+     -
+     - extracted latch and mux
+
+.. list-table:: The project's own rows
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Kick residual after 60 cycles, code 7, rail-referred (mV)
+     - <= 0.6
+     - 0.109
+     - 0.109
+     - 0.080
+     - partly extracted
+   * - Nominal latch offset through the mux (mV)
+     - +-0.5
+     - -0.09
+     - 0.03
+     - -0.21
+     - extracted latch and mux
+   * - Mux on-resistance, latch as load (kOhm)
+     - <= 5
+     - 0.37
+     - 3.29
+     - 0.29
+     - partly extracted
+   * - Mux leakage into the tap pin (nA)
+     - <= 1
+     - 0.062
+     - 0.095
+     - 0.353
+     - partly extracted
+   * - Narrow tail against an 8 um tail, offset sensitivity ratio
+     - <= 0.9
+     - 0.70
+     - 0.70
+     - 0.74
+     - schematic latch with its extracted wire loads
+   * - Direct-sweep flags against the nominal thresholds
+     - 0
+     - 0
+     - 0
+     - 0
+     - partly extracted
+   * - Model trip point against the nominal thresholds, worst code (mV)
+     - +-10
+     - -2.33
+     - -1.90
+     - -2.68
+     - model
+   * - Tap noise over 4kTR, code 7
+     - 0.9 to 1.1
+     - 1.004
+     - 1.002
+     - 1.005
+     - partly extracted, own run below
+   * - Ladder tap error alone, at the operating point (mV)
+     - +-3
+     - -1.99
+     - -1.99
+     - -2.02
+     - extracted ladder
+   * - Mux on-resistance alone (kOhm)
+     - <= 5
+     - 0.35
+     - 3.45
+     - 0.28
+     - extracted mux
+   * - Latch decision time alone, 2 mV, 1.0 V (ns)
+     - <= 4.5
+     -
+     - 4.02
+     -
+     - extracted latch
+   * - Capture delay alone (ns)
+     - <= 0.5
+     - 0.13
+     - 0.40
+     - 0.09
+     - extracted capture
+
+The last four rows come from the blocks' own configurations in the same CI run. The noise row
+was added after that run, and its figures come from ``signoff sim signoff/ledtrip.toml noise
+--corner tt,slow,fast`` on commit ba72743 with the row added. Without mismatch the trip error
+lies between -2.1 mV and +1.7 mV at tt and slow (nominal runs of the trip bench with every block
+as its schematic), close to the ladder's unit grid. The planted faults (a unit left out of the
+ladder's bottom chain, the capture latch's set and reset swapped, the code captured one dwell
+late, a missing via on a ladder tap) were each caught in the same CI run.
+
+Noise
+-----
+
+The figures come from ``signoff sim signoff/ledtrip.toml noise --corner tt,slow,fast`` on commit
+ba72743, with the mux, the latch and the capture latch extracted. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+decision noise is an estimate from ``.noise`` (bench ``noise``). The latch is held in its
+integration phase, with the tail on, x1 and x2 pinned at the mid-integration voltage and o1 and
+o2 at their reset level, because an operating point with clk low regenerates or sits
+metastable. The integration time t_int comes from a transient of the real latch with both inputs
+on the reference's source impedance. The input-referred noise of the pair and tail is integrated
+up to 1/(2 t_int), and the noise of tap minus ref at code 7 (ladder, mux and compensation
+capacitors) over the same band. Both are referred to the rail by the tap ratio.
+
+.. list-table:: Noise, rail-referred, estimate from .noise
+   :header-rows: 1
+
+   * - Corner
+     - t_int (ns)
+     - Band (MHz)
+     - Latch (uV rms)
+     - Tap (uV rms)
+     - Total (uV rms)
+     - Tap noise over 4kTR
+   * - tt
+     - 0.42
+     - 1185
+     - 1415
+     - 560
+     - 1522
+     - 1.004
+   * - slow
+     - 1.57
+     - 318
+     - 1076
+     - 604
+     - 1234
+     - 1.002
+   * - fast
+     - 0.29
+     - 1740
+     - 1737
+     - 664
+     - 1859
+     - 1.005
+
+The last column is the tap's noise density at 100 kHz over 4kT times the real part of its
+impedance. A value of 1.00 shows that the rhigh units make their thermal noise in the kit's
+models. Most of the tap noise over the wide band comes from the mux on-resistance, not from the
+ladder. A total of 1.5 mV rms means that decisions within about 4.5 mV of the trip point (3
+sigma) can go either way on silicon, which the transient benches do not show.
+
+Real-number model
+-----------------
+
+``model/ledtrip_model.sv`` is a real-number SystemVerilog model of ``ledtrip_core`` with the rail
+as a real input. It is the view for system simulations and for records too long for the
+transistors. At each falling clk edge it forms
+
+   v_id = vref - k_c vdd - v_os +/- h/2
+
+with + h/2 after a decision that flagged and - h/2 after one that did not, and after
+
+   t_dec = t_0 + tau ln(vdd / (2 G |v_id|)) + t_cap
+
+sets flag to 1 when v_id > 0 and to 0 when v_id < 0. The logarithm is left out where
+2 G |v_id| reaches vdd. A decision not complete when clk rises is lost, and flag keeps
+its last value, as the capture latch does. An enable that is not one-hot gives an unknown flag.
+
+The ``model`` bench fits the parameters at each corner from block runs through the same netlists
+that the other benches use: k_c from an operating point of the ladder with the mux as load, v_os
+from a threshold search of the latch behind the real mux from networks equal to tap 7's source,
+tau from the decision times at 2 mV and 20 mV, t_0 from the time at 100 mV (where the model's
+clamp is placed, with G from the log law through the 2 mV point), and t_cap from the capture
+bench. h is held at 0, because a latch-only run could not set the previous decision cleanly. The
+hysteresis row (at most 0.15 mV at the rail) bounds what that leaves out. The bench then sweeps
+the rail in Icarus at 0.01 mV a decision across every threshold and compares the model's trip
+points with a nominal trip search on transistors.
+
+.. list-table:: Model parameters fitted in the CI run
+   :header-rows: 1
+
+   * - Corner
+     - k_0 ... k_7
+     - v_os (mV)
+     - G
+     - t_0 (ns)
+     - tau (ns)
+     - t_cap (ns)
+   * - tt
+     - 0.299767 ... 0.260866
+     - +0.102
+     - 6.20
+     - 1.200
+     - 0.110
+     - 0.116
+   * - slow
+     - 0.299765 ... 0.260864
+     - -0.039
+     - 4.67
+     - 4.571
+     - 0.566
+     - 0.348
+   * - fast
+     - 0.299777 ... 0.260876
+     - +0.195
+     - 6.53
+     - 0.850
+     - 0.086
+     - 0.082
+
+The slow corner runs at 0.9 V, so its timing parameters are longer than the decision row's at
+1.0 V. The model's trip points lie within 0.14 mV, 0.51 mV and 0.23 mV of the transistors' at
+tt, slow and fast, and within 2.7 mV of the nominal thresholds.
+
+The logic bench runs ``rtl/ledtrip_ctrl.sv`` and its synthesised netlist around the model with
+ideal parameters (exact ratios, no offset), because it has no corner.
+
+Curves
+------
+
+The plots are made by ``scripts/plot_datasheet.py`` (``make datasheet-plots``) from the run
+folders of the CI run named under Characteristics and of the sweeps below.
+
+.. figure:: trip_error.png
+
+   Trip error per code, mean and mean +/- 3 sigma of 30 samples at each corner, partly extracted.
+
+.. figure:: latency_phase.png
+
+   Droop latency against the phase of the clk pin's falling edge to the tap crossing, code 0,
+   whole monitor, partly extracted.
+
+.. figure:: decision_overdrive.png
+
+   Latch decision time against overdrive, slow, 1.0 V, extracted latch and capture
+   (``make sweep-decision``).
+
+.. figure:: supply_current.png
+
+   Average supply current against supply at 50 MHz and against clock rate at 1.2 V, tt,
+   partly extracted (``make sweep-current``).
+
+Layout
+------
+
+Each analog block is drawn by a klayout.db script in ``layout/`` and passes the kit's DRC deck,
+LVS and a capacitance-only extraction in its own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Arrangement
+   * - ladder
+     - 349.0 x 167.3
+     - main and replica rows head to head, chain unit i placed alternately at the free position
+       nearest each end, a dummy at each row end, MIM arrays beside each wiring channel
+   * - tapmux
+     - 35.2 x 9.2
+     - eight identical slices, tap and ref on two Metal3 buses of equal length
+   * - latch
+     - 50.2 x 21.6
+     - second half the exact mirror of the first, pair interdigitated with dummies in one
+       N-well, tail and clock buffer on the axis
+   * - capture
+     - 7.2 x 7.7
+     - compact
+
+.. figure:: layout.png
+
+   The four drawn blocks (``make picture``).
+
+Longer sweeps
+-------------
+
+Sweeps longer than CI are make targets that write their runs to ``build/signoff/sweep.NAME`` and
+a table to ``build/sweeps``, with any failed run listed in its table. Each was run once.
+
+``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
+stays within 0.25 mV of its 27 C figure over the range.
+
+.. list-table:: Nominal trip error in mV at the rail against temperature, tt, partly extracted (``make sweep-temperature``, commit ba72743)
+   :header-rows: 1
+
+   * - Code
+     - -20 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 110 C
+   * - 0
+     - +0.55
+     - +0.55
+     - +0.55
+     - +0.35
+     - +0.35
+   * - 1
+     - -2.16
+     - -2.36
+     - -2.37
+     - -2.36
+     - -2.36
+   * - 2
+     - +0.55
+     - +0.55
+     - +0.55
+     - +0.55
+     - +0.55
+   * - 3
+     - -0.55
+     - -0.55
+     - -0.55
+     - -0.55
+     - -0.55
+   * - 4
+     - -0.83
+     - -0.83
+     - -0.83
+     - -0.84
+     - -0.94
+   * - 5
+     - -0.27
+     - -0.27
+     - -0.37
+     - -0.28
+     - -0.48
+   * - 6
+     - +1.11
+     - +1.11
+     - +1.10
+     - +0.99
+     - +0.99
+   * - 7
+     - -0.50
+     - -0.50
+     - -0.50
+     - -0.62
+     - -0.72
+
+.. list-table:: Supply current at 50 MHz against supply, tt, 27 C (``make sweep-current``, commit 67741cf)
+   :header-rows: 1
+
+   * - Supply (V)
+     - 0.9
+     - 1.0
+     - 1.1
+     - 1.2
+     - 1.32
+   * - Current (uA)
+     - 10.91
+     - 12.68
+     - 14.46
+     - 15.70
+     - 17.46
+
+.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C (``make sweep-current``, commit 67741cf)
+   :header-rows: 1
+
+   * - Clock (MHz)
+     - 10
+     - 25
+     - 50
+   * - Current (uA)
+     - 6.36
+     - 9.87
+     - 15.71
+
+.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction (``make sweep-decision``, commit 67741cf)
+   :header-rows: 1
+
+   * - Overdrive (mV)
+     - 0.5
+     - 1
+     - 2
+     - 5
+     - 10
+     - 20
+   * - Decision time (ns)
+     - 4.41
+     - 4.17
+     - 3.96
+     - 3.71
+     - 3.53
+     - 3.36
+
+The current and decision sweeps run the latch, the mux and the capture latch extracted and the
+ladder and the logic's kit cells from their schematic netlists, as in CI. None of the sweeps
+failed.
+
+Open items
+----------
+
+The core's benches run the ladder from its schematic with estimated tap wiring, not from its
+extracted layout. The extracted ladder carries about 8,000 coupling capacitors, which made a
+trip run about 2.6 times as long, so with every core bench on it CI would exceed its 45 minutes.
+The ladder is drawn, matched and extracted in its own configuration, where its tap error holds
+within 2.02 mV, and the trip rows above are therefore partly extracted. The item stands on the
+pending list.

@@ -41,6 +41,8 @@ a schematic copy of the latch with its extracted wire loads).
 | latch | `circuit/latch.sp` | PMOS-input StrongARM (pair 10/0.4 um with dummies, tail 0.8/0.13 um, cross-coupled 12 and 9 um at 0.2 um), two-inverter clock buffer, output inverters |
 | capture | `circuit/capture.sp` | NAND set-reset latch (set and clear devices 1 um) and output driver |
 | logic | `rtl/ledtrip_ctrl.sv` | tap select and one-hot decode, test sequencer behind sg13g2_lgcp_1; synthesised by Yosys to 45 kit cells |
+| model | `model/ledtrip_model.sv` | real-number SystemVerilog model of the core, its parameters fitted at each corner by the `model` bench (`scripts/model_bench.py`) |
+| flow | `flow/` | the kit's stock OpenROAD flow on the logic at 50 MHz with a 5 % derate (`flow/run_flow.py`) |
 | top | `circuit/ledtrip.sp` | the core (`ledtrip_core`) and the whole monitor (`ledtrip`), with estimated wire loads between blocks |
 
 | port | direction | function |
@@ -67,10 +69,8 @@ placed one at a time, with the wiring drawn as rectangles. `make layout` writes
 signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds one row on the
 block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
 latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
-wiring, because a trip run with the extracted ladder takes about 2.6 times as long and has not
-been repeated since the search was made robust against solver stops (Design failures, and the
-pending list). The
-top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
+wiring, because a trip run with the extracted ladder takes about 2.6 times as long, which would
+take CI past its 45 minutes (the pending list). The top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between b
 | latch | 50.2 x 21.6 um | second half the exact mirror of the first, pair interdigitated with dummies in one N-well, tail and clock buffer on the axis, twisted side-net tracks | decision time at 2 mV, slow, 1.0 V (4.5 ns) | | 4.02 | |
 | capture | 7.2 x 7.7 um | compact | set or clear delay, the larger (0.5 ns) | 0.13 | 0.40 | 0.09 |
 
-The own rows come from `signoff run signoff/BLOCK.toml`. The ladder prints each tap's centroid
+The own rows come from `signoff run signoff/BLOCK.toml` in the CI run named under Results. The ladder prints each tap's centroid
 offset in unit pitches. It is zero for t0 to t6 and -2 for t7, whose bottom chain of 19 units
 splits 10 and 9. The extracted wiring of the latch's mirrored nets differs by at most 0.24 %
 (inp against inn), and tap against ref of the mux by 0.13 %.
@@ -91,30 +91,34 @@ and the wide-line spacing of Metal1 to Metal5 and TopMetal2. The smallest LU.b m
 
 ## Results
 
-Unless a row names another run, every figure below comes from `signoff run` inside `bash .ci/run`
-on a clean clone of commit 87245f9 with an empty HOME. In that run the tap mux, the latch and the
-capture latch are extracted, the ladder runs from its schematic, and the bench drivers are kit
-cells with their layout capacitance (signoff calls such runs "configured"). The whole-circuit
-benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows as
-schematic. Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each corner,
-given as the lower and upper end. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and
-fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail themselves.
+Every figure below comes from `signoff run` inside `bash .ci/run` on a clean clone of commit
+ba72743 with an empty HOME, unless its row names another run. Each configuration ended SIGNOFF
+PASS in that run. The core benches run the tap mux, the latch and the capture latch from their
+extracted layouts and the ladder from its schematic with estimated tap wiring, and the whole-circuit
+benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows
+schematic. The datasheet (`doc/datasheet.rst`) gives every row with its source, the timing, the
+noise estimate, the model's parameters and the curves. Trip errors are mean +/- 3 sigma of 30
+fixed-seed mismatch samples at each corner, given as the lower and upper end. Corners are tt
+(1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and fast (ff, 1.32 V, 110 C, bcs); rows on the rail
+as input search or hold the rail themselves.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| trip error, largest over the codes | +-50 mV | -16.2 to 21.6 | -14.1 to 20.4 | -23.9 to 28.1 | pending: slow sample 27 stops ngspice, figures from the other 89 run logs |
-| trip error, smallest over the codes | +-50 mV | -18.0 to 14.8 | -16.6 to 14.1 | -26.2 to 21.4 | pending, as above |
-| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.02 | 1.08 | 0.99 | met |
-| latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.95 | | met |
+| trip error, largest over the codes | +-50 mV | -16.4 to 21.8 | -14.4 to 20.4 | -24.0 to 28.3 | met |
+| trip error, smallest over the codes | +-50 mV | -18.3 to 15.2 | -16.6 to 14.0 | -26.2 to 21.5 | met |
+| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.07 | 1.10 | 1.03 | met |
+| latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.96 | | met |
 | trip hysteresis | <= 4 mV | 0.148 | 0.148 | 0.048 | met |
 | average supply current, 50 MHz | <= 20 uA | 15.7 | | | met |
 | test-mode code against direct sweep | <= 1 code | 0 | 0 | 0 | met |
-| model agreement on the trip point | <= 10 mV | | | | pending, no model yet |
+| model against transistors on the trip point | <= 10 mV | 0.14 | 0.51 | 0.23 | met |
 | droop and recovery, whole circuit | 0 wrong flags | 0 | | | met |
 | all eight codes at the corner's supply | 0 wrong flags | 0 | 0 | 0 | met |
-| logic bench around the model | 0 failures | | | | pending, no model yet |
+| logic bench around the model (250 cases) | 0 failures | 0 | | | met |
 | logic reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 | | | met |
-| setup and hold slack, slow and fast, routing violations | >= 0 ns, 0 | | | | pending, no flow yet |
+| setup slack after the OpenROAD flow, slow and fast Liberty | >= 0 ns | 3.89, 4.20 | | | met |
+| hold slack after the OpenROAD flow, slow and fast Liberty | >= 0 ns | 0.39, 0.10 | | | met |
+| detailed routing violations | 0 | 0 | | | met |
 | latch input offset sigma (stretch), 30 samples | <= 2.5 mV | 2.47 | | | met |
 | kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.109 | 0.109 | 0.080 | met |
 | nominal latch offset through the mux (own row) | +-0.5 mV | -0.09 | 0.03 | -0.21 | met |
@@ -122,45 +126,60 @@ fast (ff, 1.32 V, 110 C, bcs); rows on the rail as input search or hold the rail
 | mux leakage into the tap pin (own row) | <= 1 nA | 0.062 | 0.095 | 0.353 | met |
 | narrow-tail s3 or s5 over an 8 um tail, the larger (own row) | <= 0.9 | 0.70 | 0.70 | 0.74 | met |
 | direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
+| model trip point against the nominal thresholds (own row) | +-10 mV | -2.33 | -1.90 | -2.68 | met |
+| tap noise over 4kTR, code 7 (own row, added after that run) | 0.9 to 1.1 | 1.004 | 1.002 | 1.005 | met in `signoff sim signoff/ledtrip.toml noise` |
 
-The rows of the four drawn blocks are in the Layout section. The trip figures are mean +/- 3
-sigma over the samples that ran (population sigma), taken from the run logs of the CI run,
-because signoff voids the run that stopped and leaves both rows unmeasured. Without mismatch the
-trip error lies between -2.1 mV and +1.7 mV at tt and slow (nominal schematic runs of the trip
-bench), close to the ladder's unit grid. The plan allows the trip error mean to move by 2 mV from
-the schematic. Against the first landing's all-schematic figures it moved by +2.7 mV (largest,
-tt) and +2.8 mV (smallest, tt), which misses that budget; the cause was not separated.
-Latch noise referred to the rail has no estimate yet (pending).
+The rows of the four drawn blocks are in the Layout section. Every planted fault was caught in
+that run: a unit left out of the ladder's bottom chain (the ladder's tap error, and the model's
+trip point against the thresholds), the capture latch's set and reset swapped (all eight codes at
+the corner's supply), the code captured one dwell late (the logic bench), and a missing via on a
+ladder tap (the ladder's LVS). Without mismatch the trip error lies between -2.1 mV and +1.7 mV
+at tt and slow (nominal runs of the trip bench with every block as its schematic), close to the
+ladder's unit grid. Latch noise referred to the rail is an estimate from `.noise` of 1.5 mV rms
+at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench, `signoff sim`, commit ba72743), given in
+the datasheet.
+
+One part of the specification is open, and it is the one item on `signoff/pending`: the core
+benches run the ladder from its schematic, not from its extracted layout. A trip run with the
+extracted ladder (about 8,000 coupling capacitors) took about 2.6 times as long, so CI would
+pass its 45 minutes. The ladder is drawn, LVS-matched and extracted in `signoff/ladder.toml`,
+where its tap error holds. The plan also allows the trip error mean to move by 2 mV from the
+schematic; against the first landing's all-schematic figures it moved by +2.7 mV (largest, tt)
+and +2.8 mV (smallest, tt), which misses that budget, and the cause was not separated.
 
 ### Run time
 
-The CI run of commit 87245f9 took 21.6 minutes on 8 cores. The three testmode runs, which start
-first, set its length. Seconds are the median of each bench's runs in that CI run, with up to
-eight runs side by side.
+The CI run of commit ba72743 took 31.2 minutes on 8 cores. Seconds are the median of each
+bench's runs in that CI run, with up to eight runs side by side.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| testmode | 3 | 266 | 851 | 3.2 |
-| trip | 90 | about 64 | 46.5 | 0.73 |
-| latency | 3 | about 86 | 278 | 3.2 |
-| hyst | 3 | about 136 | 93 | 0.69 |
-| kick | 3 | 122 | 44 | 0.36 |
-| droop | 1 | 40 | 106 | 2.6 |
-| current | 1 | 30 | 84 | 2.8 |
-| supply | 3 | 17 | 45 | 2.7 |
-| offset | 33 | 19 | 31 | 1.6 |
-| decision | 1 | 22 | 17.5 | 0.8 |
-| tapmux | 3 | 14 | 7.5 | 0.54 |
-| tail | 3 | six threshold searches | 63 | |
+| testmode | 3 | 266 | 1012 | 3.8 |
+| trip | 90 | about 64 | 68.8 | 1.1 |
+| latency | 3 | about 86 | 353 | 4.1 |
+| hyst | 3 | about 136 | 97 | 0.72 |
+| kick | 3 | 122 | 48.5 | 0.40 |
+| droop | 1 | 40 | 130 | 3.2 |
+| current | 1 | 30 | 102 | 3.4 |
+| supply | 3 | 17 | 54 | 3.2 |
+| offset | 33 | 19 | 30.6 | 1.6 |
+| decision | 1 | 22 | 18 | 0.8 |
+| tapmux | 3 | 14 | 7.4 | 0.53 |
+| tail | 3 | six threshold searches | 64 | |
+| model | 3 | block runs and a trip search | 105 | |
+| flow | 1 | OpenROAD flow | 85 | |
 
-The whole-circuit benches (testmode, latency, droop, current, supply) carry the 45 logic cells on
-transistors. With the extracted ladder a trip run took 122 s, about 2.6 times as long.
+The trip bench runs gear with a tighter truncation bound than the default (trtol 2), which costs
+about 1.3 times the time, because with the default ngspice stopped on a balanced latch decision
+in about one run of 50 (design failures). The whole-circuit benches (testmode, latency, droop,
+current, supply) carry the 45 logic cells on transistors. The faults check took 176 s.
 
 ## Set-up and run
 
 The project needs the tools of this machine image on PATH (ngspice, Yosys, Icarus Verilog, KLayout
-with its Python module at `$PYTHON_EXE`) with the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
-the project's sign-off tool. Only a run whose last
+with its Python module at `$PYTHON_EXE`, OpenROAD with the stock flow at `$FLOW_HOME`) with the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The Python scripts
+use numpy, pytest and matplotlib, which `.ci/run` installs. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
 
@@ -174,4 +193,6 @@ layouts are built:
     make test
 
 `make crossings` runs each block's shortest bench at the range crossings (recorded in Range crossings),
-outside CI.
+outside CI. `make sweep-temperature`, `make sweep-current` and `make sweep-decision` run the longer
+sweeps that the datasheet records, `make datasheet-plots` draws its curves from a CI run's folders,
+and `make flow` runs the logic through the OpenROAD flow alone.
