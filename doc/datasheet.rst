@@ -234,7 +234,7 @@ simulated:
   cells from their schematic netlists (signoff labels these rows schematic);
 - extracted: the block alone, from its extracted layout;
 - model: the real-number model, with parameters fitted from partly extracted block runs;
-- RTL: the logic in Icarus, its synthesised netlist around the model;
+- RTL: the logic's RTL and its synthesised netlist in Icarus, around the model;
 - routed: the logic after the kit's OpenROAD flow, timed at its slow and fast Liberty corners.
 
 Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each corner, given as the
@@ -731,9 +731,37 @@ failed.
 Open items
 ----------
 
-The core's benches run the ladder from its schematic with estimated tap wiring, not from its
-extracted layout. The extracted ladder carries about 8,000 coupling capacitors, which made a
-trip run about 2.6 times as long, so with every core bench on it CI would exceed its 45 minutes.
-The ladder is drawn, matched and extracted in its own configuration, where its tap error holds
-within 2.02 mV, and the trip rows above are therefore partly extracted. The item stands on the
+The core's benches in CI run the ladder from its schematic with estimated tap wiring, not from
+its extracted layout. The extracted ladder carries about 8,000 coupling capacitors and needs the
+KLU solver, and a trip run with it took 2.6 times as long (179 s against 68.8 s, the median of
+90 runs), so with every core bench on it CI would exceed its 45 minutes. The item stands on the
 pending list.
+
+The trip rows were run once outside CI on the fully extracted core: ``signoff sim
+signoff/ledtrip.toml trip --corner tt,slow,fast --samples 30`` on a scratch copy of commit
+4cd91e7 whose configuration lists the ladder's layout and adds ``klu`` to the options, and whose
+top netlist drops the ladder's own estimated tap wiring. All 90 runs completed, and both rows
+were met. The extracted ladder changes the netlist's device order and with it the mismatch
+draws, so its samples are not those of the CI run.
+
+.. list-table:: Trip error on the fully extracted core, mean +/- 3 sigma of 30 samples (mV)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Largest over the codes
+     - +-50
+     - -17.4 to 23.6
+     - -15.9 to 21.5
+     - -23.5 to 31.3
+   * - Smallest over the codes
+     - +-50
+     - -19.3 to 16.9
+     - -17.6 to 14.7
+     - -25.8 to 24.4
+
+Without mismatch, the same scratch copy reads every code's trip point within 0.29 mV of the
+partly extracted core at tt, slow and fast (nominal runs of the trip bench).

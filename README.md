@@ -96,7 +96,7 @@ ba72743 with an empty HOME, unless its row names another run. Each configuration
 PASS in that run. The core benches run the tap mux, the latch and the capture latch from their
 extracted layouts and the ladder from its schematic with estimated tap wiring, and the whole-circuit
 benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows
-schematic. The datasheet (`doc/datasheet.rst`) gives every row with its source, the timing, the
+schematic. The datasheet gives every row with its source, the timing, the
 noise estimate, the model's parameters and the curves. Trip errors are mean +/- 3 sigma of 30
 fixed-seed mismatch samples at each corner, given as the lower and upper end. Corners are tt
 (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and fast (ff, 1.32 V, 110 C, bcs); rows on the rail
@@ -140,10 +140,15 @@ at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench, `signoff sim`, commit ba7
 the datasheet.
 
 One part of the specification is open, and it is the one item on `signoff/pending`: the core
-benches run the ladder from its schematic, not from its extracted layout. A trip run with the
-extracted ladder (about 8,000 coupling capacitors) took about 2.6 times as long, so CI would
+benches in CI run the ladder from its schematic, not from its extracted layout. A trip run with
+the extracted ladder (about 8,000 coupling capacitors, KLU) took 2.6 times as long, so CI would
 pass its 45 minutes. The ladder is drawn, LVS-matched and extracted in `signoff/ladder.toml`,
-where its tap error holds. The plan also allows the trip error mean to move by 2 mV from the
+where its tap error holds. The trip rows were run once outside CI on the fully extracted core
+(90 samples, a scratch copy of commit 4cd91e7 with the ladder's layout listed, KLU, and the
+ladder's estimated tap wiring dropped): largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to
+31.3 mV, smallest -19.3 to 16.9, -17.6 to 14.7 and -25.8 to 24.4 mV at tt, slow and fast, all
+runs through and both rows met. Without mismatch that copy reads every code within 0.29 mV of
+the partly extracted core. The plan also allows the trip error mean to move by 2 mV from the
 schematic; against the first landing's all-schematic figures it moved by +2.7 mV (largest, tt)
 and +2.8 mV (smallest, tt), which misses that budget, and the cause was not separated.
 
