@@ -226,7 +226,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run`` inside ``bash .ci/run`` on a clean clone of commit
-ba72743 with an empty HOME, unless its row names another run. The source column says what was
+c78a5a6 with an empty HOME, unless its row names another run. The source column says what was
 simulated:
 
 - partly extracted: the core with the tap mux, the latch and the capture latch from their
@@ -404,7 +404,7 @@ lower and upper ends.
      - 1.004
      - 1.002
      - 1.005
-     - partly extracted, own run below
+     - partly extracted
    * - Ladder tap error alone, at the operating point (mV)
      - +-3
      - -1.99
@@ -430,9 +430,7 @@ lower and upper ends.
      - 0.09
      - extracted capture
 
-The last four rows come from the blocks' own configurations in the same CI run. The noise row
-was added after that run, and its figures come from ``signoff sim signoff/ledtrip.toml noise
---corner tt,slow,fast`` on commit ba72743 with the row added. Without mismatch the trip error
+The last four rows come from the blocks' own configurations in the same CI run. Without mismatch the trip error
 lies between -2.1 mV and +1.7 mV at tt and slow (nominal runs of the trip bench with every block
 as its schematic), close to the ladder's unit grid. The planted faults (a unit left out of the
 ladder's bottom chain, the capture latch's set and reset swapped, the code captured one dwell
@@ -441,8 +439,7 @@ late, a missing via on a ladder tap) were each caught in the same CI run.
 Noise
 -----
 
-The figures come from ``signoff sim signoff/ledtrip.toml noise --corner tt,slow,fast`` on commit
-ba72743, with the mux, the latch and the capture latch extracted. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
 decision noise is an estimate from ``.noise`` (bench ``noise``). The latch is held in its
 integration phase, with the tail on, x1 and x2 pinned at the mid-integration voltage and o1 and
 o2 at their reset level, because an operating point with clk low regenerates or sits
@@ -483,8 +480,9 @@ capacitors) over the same band. Both are referred to the rail by the tap ratio.
      - 1859
      - 1.005
 
-The last column is the tap's noise density at 100 kHz over 4kT times the real part of its
-impedance. A value of 1.00 shows that the rhigh units make their thermal noise in the kit's
+The figures come from the noise bench in the CI run named under Characteristics, partly
+extracted. The last column is the tap's noise density at 100 kHz over 4kT times the real part of
+its impedance. A value of 1.00 shows that the rhigh units make their thermal noise in the kit's
 models. Most of the tap noise over the wide band comes from the mux on-resistance, not from the
 ladder. A total of 1.5 mV rms means that decisions within about 4.5 mV of the trip point (3
 sigma) can go either way on silicon, which the transient benches do not show.
@@ -620,7 +618,7 @@ a table to ``build/sweeps``, with any failed run listed in its table. Each was r
 ``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
 stays within 0.25 mV of its 27 C figure over the range.
 
-.. list-table:: Nominal trip error in mV at the rail against temperature, tt, partly extracted (``make sweep-temperature``, commit ba72743)
+.. list-table:: Nominal trip error in mV at the rail against temperature, tt, partly extracted (``make sweep-temperature``, commit e39b341)
    :header-rows: 1
 
    * - Code
@@ -733,8 +731,8 @@ Open items
 
 The core's benches in CI run the ladder from its schematic with estimated tap wiring, not from
 its extracted layout. The extracted ladder carries about 8,000 coupling capacitors and needs the
-KLU solver, and a trip run with it took 2.6 times as long (179 s against 68.8 s, the median of
-90 runs), so with every core bench on it CI would exceed its 45 minutes. The item stands on the
+KLU solver, and a trip run with it took about 2.9 times as long (179 s against 62.6 s, the
+medians of 90 runs with eight side by side), so with every core bench on it CI would exceed its 45 minutes. The item stands on the
 pending list.
 
 The trip rows were run once outside CI on the fully extracted core: ``signoff sim

@@ -69,7 +69,7 @@ placed one at a time, with the wiring drawn as rectangles. `make layout` writes
 signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds one row on the
 block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
 latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
-wiring, because a trip run with the extracted ladder takes about 2.6 times as long, which would
+wiring, because a trip run with the extracted ladder takes about 2.9 times as long, which would
 take CI past its 45 minutes (the pending list). The top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
@@ -92,7 +92,7 @@ and the wide-line spacing of Metal1 to Metal5 and TopMetal2. The smallest LU.b m
 ## Results
 
 Every figure below comes from `signoff run` inside `bash .ci/run` on a clean clone of commit
-ba72743 with an empty HOME, unless its row names another run. Each configuration ended SIGNOFF
+c78a5a6 with an empty HOME, unless its row names another run. Each configuration ended SIGNOFF
 PASS in that run. The core benches run the tap mux, the latch and the capture latch from their
 extracted layouts and the ladder from its schematic with estimated tap wiring, and the whole-circuit
 benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows
@@ -127,7 +127,7 @@ as input search or hold the rail themselves.
 | narrow-tail s3 or s5 over an 8 um tail, the larger (own row) | <= 0.9 | 0.70 | 0.70 | 0.74 | met |
 | direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
 | model trip point against the nominal thresholds (own row) | +-10 mV | -2.33 | -1.90 | -2.68 | met |
-| tap noise over 4kTR, code 7 (own row, added after that run) | 0.9 to 1.1 | 1.004 | 1.002 | 1.005 | met in `signoff sim signoff/ledtrip.toml noise` |
+| tap noise over 4kTR, code 7 (own row) | 0.9 to 1.1 | 1.004 | 1.002 | 1.005 | met |
 
 The rows of the four drawn blocks are in the Layout section. Every planted fault was caught in
 that run: a unit left out of the ladder's bottom chain (the ladder's tap error, and the model's
@@ -136,12 +136,11 @@ the corner's supply), the code captured one dwell late (the logic bench), and a 
 ladder tap (the ladder's LVS). Without mismatch the trip error lies between -2.1 mV and +1.7 mV
 at tt and slow (nominal runs of the trip bench with every block as its schematic), close to the
 ladder's unit grid. Latch noise referred to the rail is an estimate from `.noise` of 1.5 mV rms
-at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench, `signoff sim`, commit ba72743), given in
-the datasheet.
+at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench), given in the datasheet.
 
 One part of the specification is open, and it is the one item on `signoff/pending`: the core
 benches in CI run the ladder from its schematic, not from its extracted layout. A trip run with
-the extracted ladder (about 8,000 coupling capacitors, KLU) took 2.6 times as long, so CI would
+the extracted ladder (about 8,000 coupling capacitors, KLU) took about 2.9 times as long, so CI would
 pass its 45 minutes. The ladder is drawn, LVS-matched and extracted in `signoff/ladder.toml`,
 where its tap error holds. The trip rows were run once outside CI on the fully extracted core
 (90 samples, a scratch copy of commit 4cd91e7 with the ladder's layout listed, KLU, and the
@@ -154,30 +153,31 @@ and +2.8 mV (smallest, tt), which misses that budget, and the cause was not sepa
 
 ### Run time
 
-The CI run of commit ba72743 took 31.2 minutes on 8 cores. Seconds are the median of each
+The CI run of commit c78a5a6 took 29.9 minutes on 8 cores. Seconds are the median of each
 bench's runs in that CI run, with up to eight runs side by side.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| testmode | 3 | 266 | 1012 | 3.8 |
-| trip | 90 | about 64 | 68.8 | 1.1 |
-| latency | 3 | about 86 | 353 | 4.1 |
+| testmode | 3 | 266 | 876 | 3.3 |
+| trip | 90 | about 64 | 62.6 | 0.98 |
+| latency | 3 | about 86 | 372 | 4.3 |
 | hyst | 3 | about 136 | 97 | 0.72 |
-| kick | 3 | 122 | 48.5 | 0.40 |
+| kick | 3 | 122 | 45 | 0.37 |
 | droop | 1 | 40 | 130 | 3.2 |
-| current | 1 | 30 | 102 | 3.4 |
-| supply | 3 | 17 | 54 | 3.2 |
-| offset | 33 | 19 | 30.6 | 1.6 |
-| decision | 1 | 22 | 18 | 0.8 |
-| tapmux | 3 | 14 | 7.4 | 0.53 |
-| tail | 3 | six threshold searches | 64 | |
-| model | 3 | block runs and a trip search | 105 | |
-| flow | 1 | OpenROAD flow | 85 | |
+| current | 1 | 30 | 103 | 3.4 |
+| supply | 3 | 17 | 55 | 3.2 |
+| offset | 33 | 19 | 31.7 | 1.7 |
+| decision | 1 | 22 | 17 | 0.8 |
+| tapmux | 3 | 14 | 7.9 | 0.56 |
+| noise | 3 | a transient and two small-signal runs | 14 | |
+| tail | 3 | six threshold searches | 69 | |
+| model | 3 | block runs and a trip search | 110 | |
+| flow | 1 | OpenROAD flow | 87 | |
 
 The trip bench runs gear with a tighter truncation bound than the default (trtol 2), which costs
 about 1.3 times the time, because with the default ngspice stopped on a balanced latch decision
 in about one run of 50 (design failures). The whole-circuit benches (testmode, latency, droop,
-current, supply) carry the 45 logic cells on transistors. The faults check took 176 s.
+current, supply) carry the 45 logic cells on transistors. The faults check took 190 s.
 
 ## Set-up and run
 
