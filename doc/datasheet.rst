@@ -732,8 +732,12 @@ Open items
 The core's benches in CI run the ladder from its schematic with estimated tap wiring, not from
 its extracted layout. The extracted ladder carries about 8,000 coupling capacitors and needs the
 KLU solver, and a trip run with it took about 2.9 times as long (179 s against 62.6 s, the
-medians of 90 runs with eight side by side), so with every core bench on it CI would exceed its 45 minutes. The item stands on the
-pending list.
+medians of 90 runs with eight side by side), so with every core bench on it CI would exceed its
+45 minutes. A scratch run of the nominal trip bench at tt used a reduced netlist of the extracted
+ladder, in which the coupling capacitors under 0.05 fF (5,579 of 8,078, 2.8 % of its
+capacitance) were left out. It read the same trip points as the full extraction, in 1.23 times
+the time of the schematic ladder (70 s against 57 s, four runs side by side). That reduction is
+not built into the project yet, and the item stands on the pending list.
 
 The trip rows were run once outside CI on the fully extracted core: ``signoff sim
 signoff/ledtrip.toml trip --corner tt,slow,fast --samples 30`` on a scratch copy of commit
