@@ -766,4 +766,6 @@ draws, so its samples are not those of the CI run.
      - -25.8 to 24.4
 
 Without mismatch, the same scratch copy reads every code's trip point within 0.29 mV of the
-partly extracted core at tt, slow and fast (nominal runs of the trip bench).
+partly extracted core at tt, slow and fast, and 0.47 mV to 0.64 mV below the core with every
+block as its schematic at tt (0.17 mV to 0.56 mV at slow, fast not run), all from nominal runs of
+the trip bench. The plan's budget of 2 mV for that move holds on these nominal runs.

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the fix that went
-in. All runs are schematic simulations.
+in. Runs are schematic simulations unless the entry names an extracted block or a CI run.
 
 Ladder and tap mux
 ------------------

@@ -86,8 +86,8 @@ splits 10 and 9. The extracted wiring of the latch's mirrored nets differs by at
 
 `scripts/layout_rules.py` measures two of the kit's rules on every GDS (`make rules`, part of
 `make test`): LU.b, every part of an N+ area outside an N-well within 20 um of a substrate tie,
-and the wide-line spacing of Metal1 to Metal5 and TopMetal2. The smallest LU.b margin is 15.0 um
-(tapmux) and the smallest spacing margin 0.03 um (capture, M1.e).
+and the wide-line spacing of Metal1 to Metal5 and TopMetal2. In the CI run named under Results the
+smallest LU.b margin is 15.0 um (tapmux) and the smallest spacing margin 0.03 um (capture, M1.e).
 
 ## Results
 
@@ -147,9 +147,13 @@ where its tap error holds. The trip rows were run once outside CI on the fully e
 ladder's estimated tap wiring dropped): largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to
 31.3 mV, smallest -19.3 to 16.9, -17.6 to 14.7 and -25.8 to 24.4 mV at tt, slow and fast, all
 runs through and both rows met. Without mismatch that copy reads every code within 0.29 mV of
-the partly extracted core. The plan also allows the trip error mean to move by 2 mV from the
-schematic; against the first landing's all-schematic figures it moved by +2.7 mV (largest, tt)
-and +2.8 mV (smallest, tt), which misses that budget, and the cause was not separated.
+the partly extracted core. The plan allows the trip error mean to move by at most 2 mV from the schematic to
+the extracted layout. Against the first landing's all-schematic mismatch runs the partly extracted
+mean moved by +2.7 mV (largest, tt) and +2.8 mV (smallest, tt), but those runs drew different
+mismatch, because extraction changes the netlist's device order, and that is the likely cause.
+Without mismatch the fully extracted scratch copy reads every code 0.47 mV to 0.64 mV below the
+all-schematic core at tt and 0.17 mV to 0.56 mV below it at slow (nominal trip runs; fast was not
+run), within the budget.
 
 ### Run time
 
