@@ -157,7 +157,10 @@ run), within the budget.
 
 ### Run time
 
-The CI run of commit c78a5a6 took 29.9 minutes on 8 cores. Seconds are the median of each
+The CI run of commit c78a5a6 took 29.9 minutes on 8 cores. A later CI run of commit 4fefe80,
+from a clone beside the shared specification folder so that signoff also compared the locked
+limits (lock passed), took 29.7 minutes, ended SIGNOFF PASS on every configuration and printed
+the same figures. Seconds are the median of each
 bench's runs in that CI run, with up to eight runs side by side.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
