@@ -25,6 +25,17 @@ $(GDS_BUILD)/%.gds: layout/%.py
 
 $(GDS_BUILD)/ladder.gds: scripts/ladder_units.py
 
+# the ladder's extraction for the core: Magic's netlist, then its smallest coupling capacitors
+# moved to ground, which signoff/ledtrip.toml reads through the ladder's extracted key
+.PHONY: extracted
+extracted: build/extracted/ladder_core.spice
+
+build/extracted/ladder.spice: $(GDS_BUILD)/ladder.gds circuit/ladder.sp signoff/ladder.toml
+	signoff extract signoff/ladder.toml ladder
+
+build/extracted/ladder_core.spice: build/extracted/ladder.spice scripts/decouple_caps.py
+	python3 scripts/decouple_caps.py $< -o $@
+
 # icarus bench on the rtl and on the synthesised netlist
 test-rtl: $(LOGIC_BUILD)/ledtrip_ctrl.v
 	python3 tests/rtl/run_bench.py rtl/ledtrip_ctrl.sv
@@ -41,7 +52,7 @@ unit:
 # every configuration in signoff/, whole; the limits files are includes, not configurations
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic layout
+signoff: logic layout extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # the project's own measurement of LU.b and the wide-line spacing on every drawn block
@@ -88,7 +99,7 @@ SWEEP_PERIODS := 100e-9,40e-9,20e-9
 
 .PHONY: sweep-temperature sweep-current sweep-decision datasheet-plots
 
-sweep-temperature: logic layout
+sweep-temperature: logic layout extracted
 	mkdir -p $(SWEEP_BUILD)
 	@signoff sim benches/sweeps.toml trip --corner tt --at temp=$(SWEEP_TEMPERATURES) -j 2 \
 	  --out build/signoff/sweep.temperature > $(SWEEP_BUILD)/temperature.log 2>&1; status=$$?; \
@@ -96,7 +107,7 @@ sweep-temperature: logic layout
 	python3 scripts/plot_datasheet.py table --temperature build/signoff/sweep.temperature \
 	  -o $(SWEEP_BUILD)/temperature.txt && test $$status -eq 0
 
-sweep-current: logic layout
+sweep-current: logic layout extracted
 	mkdir -p $(SWEEP_BUILD)
 	@signoff sim benches/sweeps.toml current --corner tt --at vdd=$(SWEEP_SUPPLIES) -j 2 \
 	  --out build/signoff/sweep.supply > $(SWEEP_BUILD)/supply.log 2>&1; supply=$$?; \
@@ -107,7 +118,7 @@ sweep-current: logic layout
 	python3 scripts/plot_datasheet.py table --supply build/signoff/sweep.supply --rate build/signoff/sweep.rate \
 	  -o $(SWEEP_BUILD)/current.txt && test $$supply -eq 0 -a $$rate -eq 0
 
-sweep-decision: logic layout
+sweep-decision: logic layout extracted
 	mkdir -p $(SWEEP_BUILD)
 	@signoff sim benches/sweeps.toml decision_overdrive --corner slow --at vdd=1.0 \
 	  --out build/signoff/sweep.decision > $(SWEEP_BUILD)/decision.log 2>&1; status=$$?; \

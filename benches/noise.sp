@@ -2,6 +2,10 @@ noise: latch and code 7 tap noise referred to the rail, an estimate from .noise
 .include circuit/ledtrip.sp
 .include benches/fixture.sp
 
+* .noise is not supported with klu, so this bench runs on the sparse solver whatever the
+* configuration asks for; it holds a few thousand elements and runs in seconds either way
+.option sparse
+
 .csparam vddc={vdd}
 .csparam vrefc={vref}
 

@@ -7,23 +7,6 @@ xlatch ref tap clk outp outn vdd vss latch
 xcapture outn outp flag vdd vss capture
 
 * estimated wire loads
-* the ladder's own tap wiring, while the core runs the ladder's schematic
-xcwlt0 t0 vss cparasitic c=5f
-xcwlt1 t1 vss cparasitic c=5f
-xcwlt2 t2 vss cparasitic c=5f
-xcwlt3 t3 vss cparasitic c=5f
-xcwlt4 t4 vss cparasitic c=5f
-xcwlt5 t5 vss cparasitic c=5f
-xcwlt6 t6 vss cparasitic c=5f
-xcwlt7 t7 vss cparasitic c=5f
-xcwlr0 r0 vss cparasitic c=5f
-xcwlr1 r1 vss cparasitic c=5f
-xcwlr2 r2 vss cparasitic c=5f
-xcwlr3 r3 vss cparasitic c=5f
-xcwlr4 r4 vss cparasitic c=5f
-xcwlr5 r5 vss cparasitic c=5f
-xcwlr6 r6 vss cparasitic c=5f
-xcwlr7 r7 vss cparasitic c=5f
 
 * tap bus, ladder to mux, about 40 um each
 xcwt0 t0 vss cparasitic c=4f

@@ -58,6 +58,17 @@ Extracted ladder a hundred times slower
    schematic. KLU gave the same edge error (-1.873 mV in both) in 6.5 s, and the core ran with it
    while it used the extracted ladder.
 
+Fully extracted ladder too slow for CI's core benches
+   Even with KLU a core trip run on the fully extracted ladder took 2.9 times as long as on its
+   schematic (179 s against 62.6 s), which would have taken CI past its 45 minutes, so for a
+   while the core benches ran the ladder from its schematic with estimated tap wiring. Of the
+   extraction's 8,078 capacitors, 5,579 are couplings under 0.05 fF between the ladder's own
+   nets, 2.8 % of its capacitance, and they fill the matrix. ``scripts/decouple_caps.py`` now
+   moves each of them to ground at both of its ends, which keeps every net's capacitance, and
+   the core reads that netlist through the ladder's ``extracted`` key. Nominal trip runs at tt
+   (``signoff sim`` of the trip bench on scratch configurations, run side by side) read every
+   code within 0.1 mV of the full extraction, in 80 s against 153 s.
+
 Tap mux and capture layout
 --------------------------
 
@@ -359,3 +370,9 @@ Noise run saved nothing
 Noise input without an AC value
    The input source of ``.noise`` needs an AC value. The supply source carries ``ac 1``, set to
    0 before the impedance run.
+
+Noise analysis refused under KLU
+   Once the configuration asked for KLU (for the extracted ladder), every ``noise`` run stopped
+   with "Noise simulation is not (yet) supported with 'option KLU'" and the row had no value.
+   The noise deck sets ``.option sparse`` after the configuration's options, and at tt it then
+   read the tap noise at 1.0035 times 4kTR (``signoff sim signoff/ledtrip.toml noise --corner tt``).
