@@ -26,7 +26,7 @@ $(GDS_BUILD)/%.gds: layout/%.py
 $(GDS_BUILD)/ladder.gds: scripts/ladder_units.py
 
 # the ladder's extraction for the core: Magic's netlist, then its smallest coupling capacitors
-# moved to ground, which signoff/ledtrip.toml reads through the ladder's extracted key
+# split onto vdd and vss, which signoff/ledtrip.toml reads through the ladder's extracted key
 .PHONY: extracted
 extracted: build/extracted/ladder_core.spice
 

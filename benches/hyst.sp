@@ -3,6 +3,11 @@ hyst: trip hysteresis from slow falling and rising rail ramps, code 7
 .include benches/fixture.sp
 .include benches/core.sp
 
+* truncation-error bound of gear's steps tightened from 7 to 2 (trtol), as in the trip bench: the
+* ramp holds the latch within a few tenths of a millivolt of balance for 120 decisions, and with
+* the default bound one such decision stopped ngspice with a timestep too small (fast, extracted core)
+.option trtol=2
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -613,12 +613,13 @@ Longer sweeps
 -------------
 
 Sweeps longer than CI are make targets that write their runs to ``build/signoff/sweep.NAME`` and
-a table to ``build/sweeps``, with any failed run listed in its table. Each was run once.
+a table to ``build/sweeps``, with any failed run listed in its table. The tables below are from
+their runs on commit bb509fe.
 
 ``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
-stays within 0.25 mV of its 27 C figure over the range.
+stays within 0.22 mV of its 27 C figure over the range.
 
-.. list-table:: Nominal trip error in mV at the rail against temperature, tt, partly extracted (``make sweep-temperature``, commit e39b341)
+.. list-table:: Nominal trip error in mV at the rail against temperature, tt, extracted core (``make sweep-temperature``, commit bb509fe)
    :header-rows: 1
 
    * - Code
@@ -628,55 +629,55 @@ stays within 0.25 mV of its 27 C figure over the range.
      - 70 C
      - 110 C
    * - 0
-     - +0.55
-     - +0.55
-     - +0.55
-     - +0.35
-     - +0.35
+     - +0.26
+     - +0.26
+     - +0.26
+     - +0.07
+     - +0.07
    * - 1
-     - -2.16
-     - -2.36
-     - -2.37
-     - -2.36
-     - -2.36
+     - -2.35
+     - -2.45
+     - -2.46
+     - -2.44
+     - -2.54
    * - 2
-     - +0.55
-     - +0.55
-     - +0.55
-     - +0.55
-     - +0.55
+     - +0.46
+     - +0.46
+     - +0.45
+     - +0.36
+     - +0.36
    * - 3
-     - -0.55
-     - -0.55
-     - -0.55
-     - -0.55
-     - -0.55
+     - -0.65
+     - -0.65
+     - -0.65
+     - -0.75
+     - -0.75
    * - 4
-     - -0.83
-     - -0.83
-     - -0.83
-     - -0.84
      - -0.94
+     - -0.94
+     - -0.94
+     - -1.04
+     - -1.05
    * - 5
-     - -0.27
-     - -0.27
-     - -0.37
-     - -0.28
-     - -0.48
+     - -0.38
+     - -0.38
+     - -0.39
+     - -0.49
+     - -0.49
    * - 6
-     - +1.11
-     - +1.11
-     - +1.10
-     - +0.99
-     - +0.99
+     - +1.09
+     - +1.09
+     - +1.08
+     - +0.98
+     - +0.97
    * - 7
-     - -0.50
-     - -0.50
-     - -0.50
-     - -0.62
-     - -0.72
+     - -0.53
+     - -0.53
+     - -0.53
+     - -0.64
+     - -0.75
 
-.. list-table:: Supply current at 50 MHz against supply, tt, 27 C (``make sweep-current``, commit 67741cf)
+.. list-table:: Supply current at 50 MHz against supply, tt, 27 C, extracted core (``make sweep-current``, commit bb509fe)
    :header-rows: 1
 
    * - Supply (V)
@@ -688,11 +689,11 @@ stays within 0.25 mV of its 27 C figure over the range.
    * - Current (uA)
      - 10.91
      - 12.68
-     - 14.46
+     - 14.44
      - 15.70
      - 17.46
 
-.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C (``make sweep-current``, commit 67741cf)
+.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C, extracted core (``make sweep-current``, commit bb509fe)
    :header-rows: 1
 
    * - Clock (MHz)
@@ -704,7 +705,7 @@ stays within 0.25 mV of its 27 C figure over the range.
      - 9.87
      - 15.71
 
-.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction (``make sweep-decision``, commit 67741cf)
+.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction, extracted latch and capture (``make sweep-decision``, commit bb509fe)
    :header-rows: 1
 
    * - Overdrive (mV)
@@ -722,9 +723,10 @@ stays within 0.25 mV of its 27 C figure over the range.
      - 3.53
      - 3.36
 
-The current and decision sweeps run the latch, the mux and the capture latch extracted and the
-ladder and the logic's kit cells from their schematic netlists, as in CI. None of the sweeps
-failed.
+The temperature and current sweeps run the core as CI does, with all four blocks from their
+extracted layouts and the logic's kit cells from their schematic netlists; the decision sweep
+runs the extracted latch and capture latch. The three were run again on commit bb509fe, and none
+of their runs failed.
 
 Open items
 ----------

@@ -7,17 +7,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import decouple_caps as dc  # noqa: E402
 
+# a divider of three equal units: a at 2/3 of the rail, b at 1/3; c floats between a and vss
 NETLIST = """\
 * cell, extracted by Magic
-.subckt cell a b vss
-X0 a b vss rhigh l=7.52u w=2.6u b=0
+.subckt cell vdd vss vref a b
+X0 vdd a vss rhigh l=7.52u w=2.6u b=0
+X1 a b vss rhigh l=7.52u w=2.6u b=0
+X2 b vss vss rhigh l=7.52u w=2.6u b=0
+X3 vref vref vss rhigh l=7.52u w=2.6u b=0
 Ca a vss 1e-15
+Cb b vdd 5e-16
 Cab a b 3e-17
 Cbig a b 2e-16
-Cc b c 4e-17
-Cg c vss 5e-15
+Cca c a 2e-16
+Ccg c vss 2e-16
+Cref a vref 1e-17
+Rfloat0 c 0 1e15
 .ends cell
 """
+
+ARGS = ("vdd", "vss", ["vref"], 5e-17)
 
 
 def caps(lines):
@@ -37,49 +46,73 @@ def run(text, tmp_path, *extra):
     return status, target
 
 
+def test_ratios_known_answer():
+    k = dc.ratios(dc.parse(NETLIST.splitlines()), "vdd", "vss", ["vref"])
+    assert k["a"] == pytest.approx(2 / 3)
+    assert k["b"] == pytest.approx(1 / 3)
+    # c has no resistive path: the capacitance-weighted ratio of a and vss
+    assert k["c"] == pytest.approx(1 / 3)
+    assert k["vref"] == 0 and k["vdd"] == 1 and k["vss"] == 0
+
+
+def test_ratios_follow_resistor_sizes():
+    text = NETLIST.replace("X0 vdd a vss rhigh l=7.52u w=2.6u", "X0 vdd a vss rhigh l=7.52u w=5.2u")
+    k = dc.ratios(dc.parse(text.splitlines()), "vdd", "vss", ["vref"])
+    # the top unit at half the resistance: a = 2 / 2.5 of the rail
+    assert k["a"] == pytest.approx(0.8)
+    assert k["b"] == pytest.approx(0.4)
+
+
 def test_known_answer():
-    out, total, moved, removed = dc.decouple(NETLIST.splitlines(), "vss", 5e-17)
+    out, total, moved, removed = dc.decouple(NETLIST.splitlines(), *ARGS)
     found = caps(out)
-    # a: 1 fF plus the 0.03 fF of Cab; c: 5 fF plus the 0.04 fF of Cc
-    assert found["Ca"] == ("a", "vss", pytest.approx(1.03e-15, rel=1e-6))
-    assert found["Cg"] == ("c", "vss", pytest.approx(5.04e-15, rel=1e-6))
-    # b had no grounded capacitor: it gets one of 0.03 + 0.04 fF
-    assert found["Cdecoupled0"] == ("b", "vss", pytest.approx(7e-17, rel=1e-6))
-    assert "Cab" not in found and "Cc" not in found
+    # Cab = 0.03 fF: a sees b at 1/3, so 0.01 fF to vdd (new) and 0.02 fF to vss (onto Ca)
+    assert found["Ca"] == ("a", "vss", pytest.approx(1.02e-15, rel=1e-6))
+    assert found["Cdecoupled0"] == ("a", "vdd", pytest.approx(1e-17, rel=1e-6))
+    # b sees a at 2/3, so 0.02 fF to vdd (onto Cb) and 0.01 fF to vss (new)
+    assert found["Cb"] == ("b", "vdd", pytest.approx(5.2e-16, rel=1e-6))
+    assert found["Cdecoupled1"] == ("b", "vss", pytest.approx(1e-17, rel=1e-6))
+    assert "Cab" not in found
+    # larger capacitors and those on a still net stay whole
     assert found["Cbig"] == ("a", "b", pytest.approx(2e-16))
-    assert removed == 2
-    assert moved == pytest.approx(7e-17, rel=1e-9)
-    assert total == pytest.approx(1e-15 + 3e-17 + 2e-16 + 4e-17 + 5e-15, rel=1e-9)
+    assert found["Cref"] == ("a", "vref", pytest.approx(1e-17))
+    assert removed == 1
+    assert moved == pytest.approx(3e-17, rel=1e-9)
+    assert total == pytest.approx(1e-15 + 5e-16 + 3e-17 + 2e-16 * 3 + 1e-17, rel=1e-9)
+
+
+def test_every_net_keeps_its_capacitance():
+    out, *_ = dc.decouple(NETLIST.splitlines(), *ARGS)
+    before = caps(NETLIST.splitlines())
+    after = caps(out)
+
+    def on(net, table):
+        return sum(value for a, b, value in table.values() if net in (a, b))
+
+    for net in ("a", "b", "c"):
+        assert on(net, after) == pytest.approx(on(net, before), rel=1e-9)
 
 
 def test_order_and_other_lines_kept():
-    out, *_ = dc.decouple(NETLIST.splitlines(), "vss", 5e-17)
+    out, *_ = dc.decouple(NETLIST.splitlines(), *ARGS)
     assert out[0] == "* cell, extracted by Magic"
-    assert out[1] == ".subckt cell a b vss"
-    assert out[2] == "X0 a b vss rhigh l=7.52u w=2.6u b=0"
+    assert out[1] == ".subckt cell vdd vss vref a b"
+    assert out[2] == "X0 vdd a vss rhigh l=7.52u w=2.6u b=0"
+    assert "Rfloat0 c 0 1e15" in out
     assert out[-1] == ".ends cell"
-    # the added capacitor sits inside the subcircuit
-    assert out.index("Cdecoupled0 b vss 7e-17") < len(out) - 1
-
-
-def test_grounded_small_capacitor_is_kept():
-    text = NETLIST.replace("Ca a vss 1e-15", "Ca a vss 1e-18")
-    out, _, moved, removed = dc.decouple(text.splitlines(), "vss", 5e-17)
-    assert caps(out)["Ca"][2] == pytest.approx(1e-18 + 3e-17, rel=1e-6)
-    assert removed == 2
-    assert moved == pytest.approx(7e-17, rel=1e-9)
+    assert out.index("Cdecoupled0 a vdd 1e-17") < len(out) - 1
 
 
 def test_threshold_is_strict():
-    out, _, moved, removed = dc.decouple(NETLIST.splitlines(), "vss", 3e-17)
+    out, _, moved, removed = dc.decouple(NETLIST.splitlines(), "vdd", "vss", ["vref"], 3e-17)
     assert removed == 0 and moved == 0
     assert "Cab" in caps(out)
 
 
 def test_suffix_values_and_continuation():
     text = NETLIST.replace("Cab a b 3e-17", "Cab a b\n+ 0.03f")
-    out, *_ = dc.decouple(text.splitlines(), "vss", 5e-17)
-    assert caps(out)["Ca"][2] == pytest.approx(1.03e-15, rel=1e-6)
+    out, *_ = dc.decouple(text.splitlines(), *ARGS)
+    assert caps(out)["Ca"][2] == pytest.approx(1.02e-15, rel=1e-6)
 
 
 def test_main_writes_generated_header(tmp_path, capsys):
@@ -87,8 +120,8 @@ def test_main_writes_generated_header(tmp_path, capsys):
     assert status == 0
     lines = target.read_text().splitlines()
     assert lines[0].startswith("* generated by scripts/decouple_caps.py")
-    assert "2 coupling capacitors" in lines[1]
-    assert "share = 0.0112" in capsys.readouterr().out
+    assert "1 coupling capacitors" in lines[1]
+    assert "share = 0.0140" in capsys.readouterr().out
 
 
 def test_share_over_bound_fails(tmp_path, capsys):
@@ -99,22 +132,25 @@ def test_share_over_bound_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("bad, says", [
-    ("Cab a b 3e-17x", "not a number"),
-    ("Cab a b", "is not 'Cname a b value'"),
-    ("Cab a b -3e-17", "not positive"),
-    ("Cab a a 3e-17", "both ends"),
+    (("Cab a b 3e-17", "Cab a b 3e-17x"), "not a number"),
+    (("Cab a b 3e-17", "Cab a b"), "is not 'Cname a b value'"),
+    (("Cab a b 3e-17", "Cab a b -3e-17"), "not positive"),
+    (("Cab a b 3e-17", "Cab a a 3e-17"), "both ends"),
+    (("l=7.52u w=2.6u b=0\nX1", "b=0\nX1"), "has no w and l"),
+    (("X0 vdd a", "X0 vdx a"), "no resistor reaches the rail"),
+    (("Ccg c vss 2e-16\n", "Ccg c d 2e-16\n"), "can't be solved"),
+    ((".ends cell\n", ""), "cut short"),
 ])
-def test_garbled_capacitor_fails(tmp_path, capsys, bad, says):
-    status, target = run(NETLIST.replace("Cab a b 3e-17", bad), tmp_path)
+def test_garbled_netlist_fails(tmp_path, capsys, bad, says):
+    text = NETLIST.replace(*bad)
+    assert text != NETLIST
+    if says == "can't be solved":
+        # c and d then float together, with no capacitance to any other net
+        text = text.replace("Cca c a 2e-16\n", "")
+    status, target = run(text, tmp_path)
     assert status == 1
     assert not target.exists()
     assert says in capsys.readouterr().err
-
-
-def test_cut_short_netlist_fails(tmp_path, capsys):
-    status, _ = run(NETLIST.replace(".ends cell\n", ""), tmp_path)
-    assert status == 1
-    assert "cut short" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path):
