@@ -205,8 +205,8 @@ Timing
      - ns
    * - Droop latency, worst clock phase
      - 1.07
-     - 1.10
-     - 1.03
+     - 1.11
+     - 1.04
      - cycles
 
 The latch decides on the falling edge of clk and resets while clk is high, so a decision has
@@ -226,14 +226,15 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run`` inside ``bash .ci/run`` on a clean clone of commit
-c78a5a6 with an empty HOME, unless its row names another run. The source column says what was
-simulated:
+641f51a with an empty HOME, beside the shared specification folder, unless its row names another
+run. The source column says what was simulated:
 
-- partly extracted: the core with the tap mux, the latch and the capture latch from their
-  extracted layouts, the ladder from its schematic with estimated tap wiring, and the logic's kit
-  cells from their schematic netlists (signoff labels these rows schematic);
+- extracted core: the core with all four blocks from their extracted layouts, the ladder's
+  couplings under 0.05 fF split onto vdd and vss by each net's ratio (Extracted ladder in the
+  core, below), with the estimated wire loads between blocks, and in the whole-circuit benches the
+  logic's kit cells from their schematic netlists (signoff labels those rows schematic);
 - extracted: the block alone, from its extracted layout;
-- model: the real-number model, with parameters fitted from partly extracted block runs;
+- model: the real-number model, with parameters fitted from runs of the extracted blocks;
 - RTL: the logic's RTL and its synthesised netlist in Icarus, around the model;
 - routed: the logic after the kit's OpenROAD flow, timed at its slow and fast Liberty corners.
 
@@ -252,22 +253,22 @@ lower and upper ends.
      - Source
    * - Trip error, largest over the codes (mV)
      - +-50
-     - -16.4 to 21.8
-     - -14.4 to 20.4
-     - -24.0 to 28.3
-     - partly extracted
+     - -17.4 to 23.6
+     - -15.9 to 21.5
+     - -23.5 to 31.3
+     - extracted core
    * - Trip error, smallest over the codes (mV)
      - +-50
-     - -18.3 to 15.2
-     - -16.6 to 14.0
-     - -26.2 to 21.5
-     - partly extracted
+     - -19.2 to 16.9
+     - -17.6 to 14.7
+     - -25.8 to 24.4
+     - extracted core
    * - Droop latency, worst clock phase (cycles)
      - <= 2
      - 1.07
-     - 1.10
-     - 1.03
-     - partly extracted
+     - 1.11
+     - 1.04
+     - extracted core
    * - Latch decision time, 2 mV, 1.0 V (ns)
      - <= 5
      -
@@ -276,40 +277,40 @@ lower and upper ends.
      - extracted latch and capture
    * - Trip hysteresis (mV)
      - <= 4
-     - 0.148
-     - 0.148
+     - 0.052
      - 0.048
-     - partly extracted
+     - 0.048
+     - extracted core
    * - Average supply current, 50 MHz (uA)
      - <= 20
      - 15.7
      -
      -
-     - partly extracted
+     - extracted core
    * - Test-mode code against a direct sweep (codes)
      - <= 1
      - 0
      - 0
      - 0
-     - partly extracted
+     - extracted core
    * - Model against transistors on the trip point, worst code (mV)
      - <= 10
-     - 0.14
-     - 0.51
-     - 0.23
+     - 0.175
+     - 0.515
+     - 0.132
      - model
    * - Droop and recovery, code 0 (wrong flags)
      - 0
      - 0
      -
      -
-     - partly extracted
+     - extracted core
    * - All eight codes at the corner's supply (wrong flags)
      - 0
      - 0
      - 0
      - 0
-     - partly extracted
+     - extracted core
    * - Logic bench around the model (failures)
      - 0
      - 0
@@ -359,10 +360,10 @@ lower and upper ends.
      - Source
    * - Kick residual after 60 cycles, code 7, rail-referred (mV)
      - <= 0.6
-     - 0.109
-     - 0.109
-     - 0.080
-     - partly extracted
+     - 0.118
+     - 0.108
+     - 0.082
+     - extracted core
    * - Nominal latch offset through the mux (mV)
      - +-0.5
      - -0.09
@@ -374,13 +375,13 @@ lower and upper ends.
      - 0.37
      - 3.29
      - 0.29
-     - partly extracted
+     - extracted core
    * - Mux leakage into the tap pin (nA)
      - <= 1
-     - 0.062
-     - 0.095
-     - 0.353
-     - partly extracted
+     - 0.069
+     - 0.098
+     - 0.343
+     - extracted core
    * - Narrow tail against an 8 um tail, offset sensitivity ratio
      - <= 0.9
      - 0.70
@@ -392,7 +393,7 @@ lower and upper ends.
      - 0
      - 0
      - 0
-     - partly extracted
+     - extracted core
    * - Model trip point against the nominal thresholds, worst code (mV)
      - +-10
      - -2.33
@@ -404,7 +405,7 @@ lower and upper ends.
      - 1.004
      - 1.002
      - 1.005
-     - partly extracted
+     - extracted core
    * - Ladder tap error alone, at the operating point (mV)
      - +-3
      - -1.99
@@ -430,9 +431,11 @@ lower and upper ends.
      - 0.09
      - extracted capture
 
-The last four rows come from the blocks' own configurations in the same CI run. Without mismatch the trip error
-lies between -2.1 mV and +1.7 mV at tt and slow (nominal runs of the trip bench with every block
-as its schematic), close to the ladder's unit grid. The planted faults (a unit left out of the
+The last four rows come from the blocks' own configurations in the same CI run. Without
+mismatch the trip error lies between -2.36 mV and +1.08 mV at tt and between -2.26 mV and +1.29 mV
+at slow on the extracted core (nominal runs of the trip bench, ``signoff sim signoff/ledtrip.toml
+trip --corner tt --samples 0`` and the same at slow, on the netlists of commit 641f51a), close to
+the ladder's unit grid. The planted faults (a unit left out of the
 ladder's bottom chain, the capture latch's set and reset swapped, the code captured one dwell
 late, a missing via on a ladder tap) were each caught in the same CI run.
 
@@ -462,30 +465,31 @@ capacitors) over the same band. Both are referred to the rail by the tap ratio.
      - 0.42
      - 1185
      - 1415
-     - 560
-     - 1522
+     - 548
+     - 1518
      - 1.004
    * - slow
      - 1.57
      - 318
      - 1076
-     - 604
-     - 1234
+     - 599
+     - 1231
      - 1.002
    * - fast
      - 0.29
      - 1740
      - 1737
-     - 664
-     - 1859
+     - 651
+     - 1854
      - 1.005
 
-The figures come from the noise bench in the CI run named under Characteristics, partly
-extracted. The last column is the tap's noise density at 100 kHz over 4kT times the real part of
-its impedance. A value of 1.00 shows that the rhigh units make their thermal noise in the kit's
-models. Most of the tap noise over the wide band comes from the mux on-resistance, not from the
-ladder. A total of 1.5 mV rms means that decisions within about 4.5 mV of the trip point (3
-sigma) can go either way on silicon, which the transient benches do not show.
+The figures come from the noise bench in the CI run named under Characteristics, on the extracted
+core and the sparse solver, because ngspice's ``.noise`` refuses KLU. The last column is the tap's
+noise density at 100 kHz over 4kT times the real part of its impedance. A value of 1.00 shows that
+the rhigh units make their thermal noise in the kit's models. Most of the tap noise over the wide
+band comes from the mux on-resistance, not from the ladder. A total of 1.5 mV rms means that
+decisions within about 4.5 mV of the trip point (3 sigma) can go either way on silicon, which the
+transient benches do not show.
 
 Real-number model
 -----------------
@@ -498,10 +502,10 @@ transistors. At each falling clk edge it forms
 
 with + h/2 after a decision that flagged and - h/2 after one that did not, and after
 
-   t_dec = t_0 + tau ln(vdd / (2 G |v_id|)) + t_cap
+   t_dec = t_0 + tau ln(vdd / (2 G abs(v_id))) + t_cap
 
 sets flag to 1 when v_id > 0 and to 0 when v_id < 0. The logarithm is left out where
-2 G |v_id| reaches vdd. A decision not complete when clk rises is lost, and flag keeps
+2 G abs(v_id) reaches vdd. A decision not complete when clk rises is lost, and flag keeps
 its last value, as the capture latch does. An enable that is not one-hot gives an unknown flag.
 
 The ``model`` bench fits the parameters at each corner from block runs through the same netlists
@@ -510,7 +514,7 @@ from a threshold search of the latch behind the real mux from networks equal to 
 tau from the decision times at 2 mV and 20 mV, t_0 from the time at 100 mV (where the model's
 clamp is placed, with G from the log law through the 2 mV point), and t_cap from the capture
 bench. h is held at 0, because a latch-only run could not set the previous decision cleanly. The
-hysteresis row (at most 0.15 mV at the rail) bounds what that leaves out. The bench then sweeps
+hysteresis row (at most 0.052 mV at the rail) bounds what that leaves out. The bench then sweeps
 the rail in Icarus at 0.01 mV a decision across every threshold and compares the model's trip
 points with a nominal trip search on transistors.
 
@@ -547,7 +551,7 @@ points with a nominal trip search on transistors.
      - 0.082
 
 The slow corner runs at 0.9 V, so its timing parameters are longer than the decision row's at
-1.0 V. The model's trip points lie within 0.14 mV, 0.51 mV and 0.23 mV of the transistors' at
+1.0 V. The model's trip points lie within 0.175 mV, 0.515 mV and 0.132 mV of the transistors' at
 tt, slow and fast, and within 2.7 mV of the nominal thresholds.
 
 The logic bench runs ``rtl/ledtrip_ctrl.sv`` and its synthesised netlist around the model with
@@ -561,12 +565,12 @@ folders of the CI run named under Characteristics and of the sweeps below.
 
 .. figure:: trip_error.png
 
-   Trip error per code, mean and mean +/- 3 sigma of 30 samples at each corner, partly extracted.
+   Trip error per code, mean and mean +/- 3 sigma of 30 samples at each corner, extracted core.
 
 .. figure:: latency_phase.png
 
    Droop latency against the phase of the clk pin's falling edge to the tap crossing, code 0,
-   whole monitor, partly extracted.
+   whole monitor, extracted core.
 
 .. figure:: decision_overdrive.png
 
@@ -576,7 +580,7 @@ folders of the CI run named under Characteristics and of the sweeps below.
 .. figure:: supply_current.png
 
    Average supply current against supply at 50 MHz and against clock rate at 1.2 V, tt,
-   partly extracted (``make sweep-current``).
+   extracted core (``make sweep-current``).
 
 Layout
 ------
@@ -614,12 +618,12 @@ Longer sweeps
 
 Sweeps longer than CI are make targets that write their runs to ``build/signoff/sweep.NAME`` and
 a table to ``build/sweeps``, with any failed run listed in its table. The tables below are from
-their runs on commit bb509fe.
+their runs on commit 641f51a.
 
 ``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
-stays within 0.22 mV of its 27 C figure over the range.
+stays within 0.20 mV of its 27 C figure over the range.
 
-.. list-table:: Nominal trip error in mV at the rail against temperature, tt, extracted core (``make sweep-temperature``, commit bb509fe)
+.. list-table:: Nominal trip error in mV at the rail against temperature, tt, extracted core (``make sweep-temperature``, commit 641f51a)
    :header-rows: 1
 
    * - Code
@@ -629,55 +633,55 @@ stays within 0.22 mV of its 27 C figure over the range.
      - 70 C
      - 110 C
    * - 0
+     - +0.35
+     - +0.35
      - +0.26
      - +0.26
      - +0.26
-     - +0.07
-     - +0.07
    * - 1
+     - -2.26
+     - -2.36
+     - -2.36
      - -2.35
      - -2.45
-     - -2.46
-     - -2.44
-     - -2.54
    * - 2
-     - +0.46
+     - +0.55
+     - +0.55
+     - +0.55
      - +0.46
      - +0.45
-     - +0.36
-     - +0.36
    * - 3
+     - -0.55
+     - -0.55
+     - -0.55
      - -0.65
-     - -0.65
-     - -0.65
-     - -0.75
-     - -0.75
+     - -0.66
    * - 4
+     - -0.84
+     - -0.84
      - -0.94
      - -0.94
-     - -0.94
-     - -1.04
-     - -1.05
+     - -0.95
    * - 5
-     - -0.38
+     - -0.28
+     - -0.28
+     - -0.39
      - -0.38
      - -0.39
-     - -0.49
-     - -0.49
    * - 6
-     - +1.09
-     - +1.09
+     - +1.19
+     - +1.19
      - +1.08
-     - +0.98
-     - +0.97
+     - +1.08
+     - +1.08
    * - 7
+     - -0.42
+     - -0.42
      - -0.53
      - -0.53
-     - -0.53
-     - -0.64
-     - -0.75
+     - -0.73
 
-.. list-table:: Supply current at 50 MHz against supply, tt, 27 C, extracted core (``make sweep-current``, commit bb509fe)
+.. list-table:: Supply current at 50 MHz against supply, tt, 27 C, extracted core (``make sweep-current``, commit 641f51a)
    :header-rows: 1
 
    * - Supply (V)
@@ -693,7 +697,7 @@ stays within 0.22 mV of its 27 C figure over the range.
      - 15.70
      - 17.46
 
-.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C, extracted core (``make sweep-current``, commit bb509fe)
+.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C, extracted core (``make sweep-current``, commit 641f51a)
    :header-rows: 1
 
    * - Clock (MHz)
@@ -705,7 +709,7 @@ stays within 0.22 mV of its 27 C figure over the range.
      - 9.87
      - 15.71
 
-.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction, extracted latch and capture (``make sweep-decision``, commit bb509fe)
+.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction, extracted latch and capture (``make sweep-decision``, commit 641f51a)
    :header-rows: 1
 
    * - Overdrive (mV)
@@ -725,28 +729,51 @@ stays within 0.22 mV of its 27 C figure over the range.
 
 The temperature and current sweeps run the core as CI does, with all four blocks from their
 extracted layouts and the logic's kit cells from their schematic netlists; the decision sweep
-runs the extracted latch and capture latch. The three were run again on commit bb509fe, and none
+runs the extracted latch and capture latch. The three were run again on commit 641f51a, and none
 of their runs failed.
 
-Open items
-----------
+Extracted ladder in the core
+----------------------------
 
-The core's benches in CI run the ladder from its schematic with estimated tap wiring, not from
-its extracted layout. The extracted ladder carries about 8,000 coupling capacitors and needs the
-KLU solver, and a trip run with it took about 2.9 times as long (179 s against 62.6 s, the
-medians of 90 runs with eight side by side), so with every core bench on it CI would exceed its
-45 minutes. A scratch run of the nominal trip bench at tt used a reduced netlist of the extracted
-ladder, in which the coupling capacitors under 0.05 fF (5,579 of 8,078, 2.8 % of its
-capacitance) were left out. It read the same trip points as the full extraction, in 1.23 times
-the time of the schematic ladder (70 s against 57 s, four runs side by side). That reduction is
-not built into the project yet, and the item stands on the pending list.
+The ladder's extraction carries about 8,000 coupling capacitors between its 359 nets, and even
+with the KLU solver a core trip run on it took about 2.9 times as long as on the ladder's
+schematic (179 s against 62.6 s, the medians of 90 runs with eight side by side), which would take
+CI past its 45 minutes. ``make extracted`` therefore runs ``signoff extract signoff/ladder.toml
+ladder`` and then ``scripts/decouple_caps.py``, and ``signoff/ledtrip.toml`` reads the result
+through the ladder's ``extracted`` key, which signoff matches to the schematic by LVS. The script
+solves each net's DC ratio k of the rail from the resistors (vref and the replica at 0), and
+replaces each of the 5,448 couplings under 0.05 fF between the ladder's own nets (190 fF, 2.8 %
+of its capacitance) by C k_b to vdd and C (1 - k_b) to vss at net a, and the same with k_a at net
+b. Each net keeps its capacitance, and its current when the rail moves as long as the nets follow
+their ratios. Moving them to ground instead loads the compensation: the droop latency at fast then
+read 1.61 cycles (design failures). Devices keep their order, so the mismatch draws are those of
+the full extraction.
 
-The trip rows were run once outside CI on the fully extracted core: ``signoff sim
-signoff/ledtrip.toml trip --corner tt,slow,fast --samples 30`` on a scratch copy of commit
-4cd91e7 whose configuration lists the ladder's layout and adds ``klu`` to the options, and whose
-top netlist drops the ladder's own estimated tap wiring. All 90 runs completed, and both rows
-were met. The extracted ladder changes the netlist's device order and with it the mismatch
-draws, so its samples are not those of the CI run.
+On scratch configurations that differ only in reading the full extraction, nominal ``signoff
+sim`` runs give:
+
+.. list-table:: Reduced against full extraction of the ladder, nominal runs
+   :header-rows: 1
+
+   * - Bench
+     - Reduced
+     - Full
+   * - Trip points, tt, every code
+     - 1.00026 ... 1.14947 V
+     - the same to 0.01 mV
+   * - Droop latency, fast (cycles)
+     - 1.041
+     - 1.046
+   * - Worst tap error 20 ns after a 110 mV rail step, tt / slow / fast (mV)
+     - -2.13 / -3.61 / +0.70
+     - -1.89 / -3.32 / +0.57
+   * - The same at 2 ns, tt / slow / fast (mV)
+     - -7.22 / -11.15 / -3.59
+     - -5.62 / -9.50 / -2.36
+
+The step runs used a scratch deck of the ladder with the mux as load, which is not part of the
+project. The trip rows were also run once outside CI on the fully extracted core (90 samples, a
+scratch copy of commit 4cd91e7 with the full extraction and KLU):
 
 .. list-table:: Trip error on the fully extracted core, mean +/- 3 sigma of 30 samples (mV)
    :header-rows: 1
@@ -767,7 +794,16 @@ draws, so its samples are not those of the CI run.
      - -17.6 to 14.7
      - -25.8 to 24.4
 
-Without mismatch, the same scratch copy reads every code's trip point within 0.29 mV of the
-partly extracted core at tt, slow and fast, and 0.47 mV to 0.64 mV below the core with every
-block as its schematic at tt (0.17 mV to 0.56 mV at slow, fast not run), all from nominal runs of
-the trip bench. The plan's budget of 2 mV for that move holds on these nominal runs.
+With the same mismatch draws, the CI run's rows on the reduced netlist agree with these within
+0.1 mV.
+
+Without mismatch the fully extracted core reads every code's trip point 0.47 mV to 0.64 mV below
+the core with every block as its schematic at tt (0.17 mV to 0.56 mV at slow, fast not run), from
+nominal runs of the trip bench on that scratch copy. The plan's budget of 2 mV for that move holds
+on these nominal runs.
+
+Open items
+----------
+
+None: ``signoff/pending`` is empty, and every row of the specification is met at every corner it
+names in the CI run named under Characteristics.

@@ -140,7 +140,7 @@ landing. The cases were worked from those figures, and no simulation was run in 
        build reruns both. A second fault entry fails the model's own trip-error row.
      - the faults ``ladder_short_chain`` (``signoff/ladder.toml``, caught by the tap error)
        and ``ladder_short_chain_model`` (``signoff/ledtrip.toml``, caught by the model's own
-       trip row), both caught in the CI run of c78a5a6
+       trip row), both caught in the CI run of 641f51a
    * - D4
      - The tail row fails at fast by the first landing's gains (1.10 against 1.15).
      - serious

@@ -327,6 +327,14 @@ Solver stops in the trip runs
    0.4 mV low, and at trtol 2 gear and backward Euler agree within 0.1 mV (fast sample 17). The
    trip bench runs with trtol 2.
 
+Hysteresis ramp stopped at fast
+   In the first CI run with the extracted ladder (commit bb509fe) the hysteresis run at fast
+   stopped with a timestep too small at node vdd, 576 ns into its ramp, where the rail moves
+   0.1 mV a cycle and every decision sits within a few tenths of a millivolt of balance. The
+   hysteresis deck now runs gear at trtol 2 as the trip deck does, and the run went through
+   (``signoff sim signoff/ledtrip.toml hyst --corner fast``). The tighter bound also reads the
+   hysteresis at 0.05 mV at tt and slow, where the default had read 0.15 mV.
+
 Settling at the top of code 0's window misdirected the search
    A first version settled every pass at the top of its window. For code 0's coarse pass that is
    a 64 mV jump 10 ns before the first counted decision, and the part of it left on the taps

@@ -67,10 +67,16 @@ placed one at a time, with the wiring drawn as rectangles. `make layout` writes
 `build/gds/BLOCK.gds`, and `doc/layout.png` is drawn from those files by `scripts/plot_layout.py`
 (`make picture`). Each block has its own configuration of kind analog in `signoff/`, in which
 signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds one row on the
-block alone at tt, slow and fast. In `signoff/ledtrip.toml` the mux, the latch and the capture
-latch are simulated as extracted. The ladder is simulated from its schematic with estimated tap
-wiring, because a trip run with the extracted ladder takes about 2.9 times as long, which would
-take CI past its 45 minutes (the pending list). The top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads between blocks.
+block alone at tt, slow and fast. In `signoff/ledtrip.toml` all four blocks are simulated as
+extracted, and the top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads
+between blocks. The ladder's extraction carries about 8,000 coupling capacitors, with which a
+core trip run takes 2.9 times as long as on the schematic even with KLU. `make extracted` runs
+`signoff extract` on the ladder and then `scripts/decouple_caps.py`, which takes the 5,448
+couplings under 0.05 fF (2.8 % of its capacitance) and splits each, at each end, onto vdd and vss
+by the other net's DC ratio of the rail. That keeps each net's capacitance, and its current while
+the nets follow their ratios. signoff reads the result through the ladder's `extracted` key and
+matches it to the schematic by LVS, and the core benches run with KLU. The noise bench alone
+runs the sparse solver, because ngspice's `.noise` refuses KLU.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -92,11 +98,11 @@ smallest LU.b margin is 15.0 um (tapmux) and the smallest spacing margin 0.03 um
 ## Results
 
 Every figure below comes from `signoff run` inside `bash .ci/run` on a clean clone of commit
-c78a5a6 with an empty HOME, unless its row names another run. Each configuration ended SIGNOFF
-PASS in that run. The core benches run the tap mux, the latch and the capture latch from their
-extracted layouts and the ladder from its schematic with estimated tap wiring, and the whole-circuit
-benches run the logic's kit cells from their SPICE netlists, so signoff labels those rows
-schematic. The datasheet gives every row with its source, the timing, the
+641f51a with an empty HOME, beside the shared specification folder so that signoff also compared
+the locked limits, unless its row names another run. Each configuration ended SIGNOFF PASS in
+that run. The core benches run all four blocks from their extracted layouts (the ladder as the
+Layout section says), and the whole-circuit benches run the logic's kit cells from their SPICE
+netlists, so signoff labels those rows schematic. The datasheet gives every row with its source, the timing, the
 noise estimate, the model's parameters and the curves. Trip errors are mean +/- 3 sigma of 30
 fixed-seed mismatch samples at each corner, given as the lower and upper end. Corners are tt
 (1.2 V, 27 C), slow (ss, 0.9 V, -20 C, wcs) and fast (ff, 1.32 V, 110 C, bcs); rows on the rail
@@ -104,14 +110,14 @@ as input search or hold the rail themselves.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| trip error, largest over the codes | +-50 mV | -16.4 to 21.8 | -14.4 to 20.4 | -24.0 to 28.3 | met |
-| trip error, smallest over the codes | +-50 mV | -18.3 to 15.2 | -16.6 to 14.0 | -26.2 to 21.5 | met |
-| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.07 | 1.10 | 1.03 | met |
+| trip error, largest over the codes | +-50 mV | -17.4 to 23.6 | -15.9 to 21.5 | -23.5 to 31.3 | met |
+| trip error, smallest over the codes | +-50 mV | -19.2 to 16.9 | -17.6 to 14.7 | -25.8 to 24.4 | met |
+| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.07 | 1.11 | 1.04 | met |
 | latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.96 | | met |
-| trip hysteresis | <= 4 mV | 0.148 | 0.148 | 0.048 | met |
+| trip hysteresis | <= 4 mV | 0.052 | 0.048 | 0.048 | met |
 | average supply current, 50 MHz | <= 20 uA | 15.7 | | | met |
 | test-mode code against direct sweep | <= 1 code | 0 | 0 | 0 | met |
-| model against transistors on the trip point | <= 10 mV | 0.14 | 0.51 | 0.23 | met |
+| model against transistors on the trip point | <= 10 mV | 0.175 | 0.515 | 0.132 | met |
 | droop and recovery, whole circuit | 0 wrong flags | 0 | | | met |
 | all eight codes at the corner's supply | 0 wrong flags | 0 | 0 | 0 | met |
 | logic bench around the model (250 cases) | 0 failures | 0 | | | met |
@@ -120,10 +126,10 @@ as input search or hold the rail themselves.
 | hold slack after the OpenROAD flow, slow and fast Liberty | >= 0 ns | 0.39, 0.10 | | | met |
 | detailed routing violations | 0 | 0 | | | met |
 | latch input offset sigma (stretch), 30 samples | <= 2.5 mV | 2.47 | | | met |
-| kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.109 | 0.109 | 0.080 | met |
+| kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.118 | 0.108 | 0.082 | met |
 | nominal latch offset through the mux (own row) | +-0.5 mV | -0.09 | 0.03 | -0.21 | met |
 | mux on-resistance, latch as load (own row) | <= 5 kOhm | 0.37 | 3.29 | 0.29 | met |
-| mux leakage into the tap pin (own row) | <= 1 nA | 0.062 | 0.095 | 0.353 | met |
+| mux leakage into the tap pin (own row) | <= 1 nA | 0.069 | 0.098 | 0.343 | met |
 | narrow-tail s3 or s5 over an 8 um tail, the larger (own row) | <= 0.9 | 0.70 | 0.70 | 0.74 | met |
 | direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
 | model trip point against the nominal thresholds (own row) | +-10 mV | -2.33 | -1.90 | -2.68 | met |
@@ -133,58 +139,62 @@ The rows of the four drawn blocks are in the Layout section. Every planted fault
 that run: a unit left out of the ladder's bottom chain (the ladder's tap error, and the model's
 trip point against the thresholds), the capture latch's set and reset swapped (all eight codes at
 the corner's supply), the code captured one dwell late (the logic bench), and a missing via on a
-ladder tap (the ladder's LVS). Without mismatch the trip error lies between -2.1 mV and +1.7 mV
-at tt and slow (nominal runs of the trip bench with every block as its schematic), close to the
-ladder's unit grid. Latch noise referred to the rail is an estimate from `.noise` of 1.5 mV rms
-at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench), given in the datasheet.
+ladder tap (the ladder's LVS). Without mismatch the trip error lies between -2.36 mV and
++1.08 mV at tt and between -2.26 mV and +1.29 mV at slow on the extracted core (nominal runs,
+`signoff sim signoff/ledtrip.toml trip --corner tt --samples 0`, and the same at slow, on the
+netlists of commit 641f51a), close to the ladder's unit grid. Latch noise referred to the rail is
+an estimate from `.noise` of 1.5 mV rms at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench),
+given in the datasheet.
 
-One part of the specification is open, and it is the one item on `signoff/pending`: the core
-benches in CI run the ladder from its schematic, not from its extracted layout. A trip run with
-the extracted ladder (about 8,000 coupling capacitors, KLU) took about 2.9 times as long, so CI would
-pass its 45 minutes. The ladder is drawn, LVS-matched and extracted in `signoff/ladder.toml`,
-where its tap error holds. The trip rows were run once outside CI on the fully extracted core
-(90 samples, a scratch copy of commit 4cd91e7 with the ladder's layout listed, KLU, and the
-ladder's estimated tap wiring dropped): largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to
-31.3 mV, smallest -19.3 to 16.9, -17.6 to 14.7 and -25.8 to 24.4 mV at tt, slow and fast, all
-runs through and both rows met. Without mismatch that copy reads every code within 0.29 mV of
-the partly extracted core. The plan allows the trip error mean to move by at most 2 mV from the schematic to
-the extracted layout. Against the first landing's all-schematic mismatch runs the partly extracted
-mean moved by +2.7 mV (largest, tt) and +2.8 mV (smallest, tt), but those runs drew different
-mismatch, because extraction changes the netlist's device order, and that is the likely cause.
-Without mismatch the fully extracted scratch copy reads every code 0.47 mV to 0.64 mV below the
-all-schematic core at tt and 0.17 mV to 0.56 mV below it at slow (nominal trip runs; fast was not
-run), within the budget.
+Nothing of the specification is open, and `signoff/pending` is empty. The reduced ladder netlist
+was compared with the full extraction on scratch configurations that differ only in reading
+`build/extracted/ladder.spice` (nominal `signoff sim` runs): the trip points at tt agree at every
+code, the droop latency at fast reads 1.041 cycles against 1.046, and after a 110 mV rail step
+the taps' worst error agrees within 0.3 mV from 20 ns on at tt, slow and fast (within 1.7 mV at 2
+to 5 ns). The trip rows were also run once outside CI on the fully extracted core (90 samples, a
+scratch copy of commit 4cd91e7 with the full extraction and KLU): largest -17.4 to 23.6, -15.9 to
+21.5 and -23.5 to 31.3 mV, smallest -19.3 to 16.9, -17.6 to 14.7 and -25.8 to 24.4 mV at tt, slow
+and fast. The reduction keeps the device order and so the mismatch draws, and the CI rows above
+agree with these within 0.1 mV.
+
+The plan allows the trip error mean to move by at most 2 mV from the schematic to the extracted
+layout. Against the first landing's all-schematic mismatch runs, the means of earlier CI runs with
+the other three blocks extracted moved by +2.7 mV and +2.8 mV at tt, but those runs drew
+different mismatch, because extraction changes the netlist's device order. Without mismatch the fully extracted scratch copy
+reads every code 0.47 mV to 0.64 mV below the all-schematic core at tt and 0.17 mV to 0.56 mV below
+it at slow (nominal trip runs; fast was not run), within the budget.
 
 ### Run time
 
-The CI run of commit c78a5a6 took 29.9 minutes on 8 cores. A later CI run of commit 4fefe80,
-from a clone beside the shared specification folder so that signoff also compared the locked
-limits (lock passed), took 29.7 minutes, ended SIGNOFF PASS on every configuration and printed
-the same figures. Seconds are the median of each
-bench's runs in that CI run, with up to eight runs side by side.
+The CI run of commit 641f51a took 35.1 minutes on 8 cores (2,105 s from the start of `.ci/run`
+to its exit). Seconds are the median of each bench's runs in that CI run, with up to eight runs
+side by side.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| testmode | 3 | 266 | 876 | 3.3 |
-| trip | 90 | about 64 | 62.6 | 0.98 |
-| latency | 3 | about 86 | 372 | 4.3 |
-| hyst | 3 | about 136 | 97 | 0.72 |
-| kick | 3 | 122 | 45 | 0.37 |
-| droop | 1 | 40 | 130 | 3.2 |
-| current | 1 | 30 | 103 | 3.4 |
-| supply | 3 | 17 | 55 | 3.2 |
-| offset | 33 | 19 | 31.7 | 1.7 |
-| decision | 1 | 22 | 17 | 0.8 |
-| tapmux | 3 | 14 | 7.9 | 0.56 |
-| noise | 3 | a transient and two small-signal runs | 14 | |
-| tail | 3 | six threshold searches | 69 | |
-| model | 3 | block runs and a trip search | 110 | |
-| flow | 1 | OpenROAD flow | 87 | |
+| testmode | 3 | 266 | 977 | 3.7 |
+| trip | 90 | about 64 | 85.0 | 1.33 |
+| latency | 3 | about 86 | 335 | 3.9 |
+| hyst | 3 | about 136 | 148 | 1.09 |
+| kick | 3 | 122 | 62 | 0.51 |
+| droop | 1 | 40 | 108 | 2.7 |
+| current | 1 | 30 | 85 | 2.8 |
+| supply | 3 | 17 | 52 | 3.1 |
+| offset | 33 | 19 | 30.0 | 1.6 |
+| decision | 1 | 22 | 16 | 0.7 |
+| tapmux | 3 | 14 | 10.3 | 0.74 |
+| noise | 3 | a transient and two small-signal runs | 21 | |
+| tail | 3 | six threshold searches | 58 | |
+| model | 3 | block runs and a trip search | 115 | |
+| flow | 1 | OpenROAD flow | 79 | |
 
-The trip bench runs gear with a tighter truncation bound than the default (trtol 2), which costs
-about 1.3 times the time, because with the default ngspice stopped on a balanced latch decision
-in about one run of 50 (design failures). The whole-circuit benches (testmode, latency, droop,
-current, supply) carry the 45 logic cells on transistors. The faults check took 190 s.
+The trip and hysteresis benches run gear with a tighter truncation bound than the default
+(trtol 2), which costs about 1.3 times the time, because with the default ngspice stopped on a
+balanced latch decision in about one run of 50 (design failures). The core benches carry the
+reduced extraction of the ladder with KLU: the trip runs' median was 62.6 s in the CI run of
+commit c78a5a6, with the ladder from its schematic, and is 85.0 s here. The whole-circuit
+benches (testmode, latency, droop, current, supply) carry the 45 logic cells on transistors. The
+faults check took 196 s.
 
 ## Set-up and run
 
