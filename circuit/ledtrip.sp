@@ -7,6 +7,9 @@ xlatch ref tap clk outp outn vdd vss latch
 xcapture outn outp flag vdd vss capture
 
 * estimated wire loads
+* the ladder's own tap wiring is not estimated here: it comes with the ladder's extraction, which
+* every configuration that runs this core reads, so a run with the ladder's schematic
+* (signoff sim --schematic) leaves it out
 
 * tap bus, ladder to mux, about 40 um each
 xcwt0 t0 vss cparasitic c=4f

@@ -749,8 +749,8 @@ their ratios. Moving them to ground instead loads the compensation: the droop la
 read 1.61 cycles (design failures). Devices keep their order, so the mismatch draws are those of
 the full extraction.
 
-On scratch configurations that differ only in reading the full extraction, nominal ``signoff
-sim`` runs give:
+On scratch configurations that read the full extraction instead, nominal ``signoff sim`` runs
+give:
 
 .. list-table:: Reduced against full extraction of the ladder, nominal runs
    :header-rows: 1
@@ -767,12 +767,18 @@ sim`` runs give:
    * - Worst tap error 20 ns after a 110 mV rail step, tt / slow / fast (mV)
      - -2.13 / -3.61 / +0.70
      - -1.89 / -3.32 / +0.57
+   * - The same at 5 ns, tt / slow / fast (mV)
+     - -4.33 / -6.76 / -2.70
+     - -3.21 / -5.54 / +2.20
    * - The same at 2 ns, tt / slow / fast (mV)
      - -7.22 / -11.15 / -3.59
      - -5.62 / -9.50 / -2.36
 
 The step runs used a scratch deck of the ladder with the mux as load, which is not part of the
-project. The trip rows were also run once outside CI on the fully extracted core (90 samples, a
+project; each figure is the worst code's error, so the two columns may name different codes. In
+the first 5 ns after the step the reduced ladder departs from the full extraction by up to 1.7 mV,
+and by 4.9 mV at fast and 5 ns, where the worst codes have opposite signs. From 20 ns on the two
+agree within 0.3 mV. The trip rows were also run once outside CI on the fully extracted core (90 samples, a
 scratch copy of commit 4cd91e7 with the full extraction and KLU):
 
 .. list-table:: Trip error on the fully extracted core, mean +/- 3 sigma of 30 samples (mV)

@@ -60,22 +60,22 @@ Extracted ladder a hundred times slower
 
 Fully extracted ladder too slow for CI's core benches
    Even with KLU a core trip run on the fully extracted ladder took 2.9 times as long as on its
-   schematic (179 s against 62.6 s), which would have taken CI past its 45 minutes, so for a
-   while the core benches ran the ladder from its schematic with estimated tap wiring. Of the
-   extraction's 8,078 capacitors, about 5,500 are couplings under 0.05 fF between the ladder's
-   own nets, 2.8 % of its capacitance, and they fill the matrix. The first reduction moved each
-   of them to ground at both of its ends, which keeps every net's capacitance but not its current
+   schematic (179 s against 62.6 s), which would have taken CI past its 45 minutes, so for a while
+   the core benches ran the ladder from its schematic with estimated tap wiring. Of the
+   extraction's 8,078 capacitors, about 5,500 are couplings under 0.05 fF between the ladder's own
+   nets, 2.8 % of its capacitance, and they fill the matrix. The first reduction moved each of
+   them to ground at both of its ends, which keeps every net's capacitance but not its current
    when the rail moves: adjacent nets of a divider move almost together, so a coupling between
-   them carries almost nothing, while the same capacitance to ground loads the compensation.
-   The taps then lagged a 110 mV rail step by +5 mV at 20 ns against -1.9 mV for the full
-   extraction (tt, a scratch edge bench of the ladder with the mux as load), and in the CI run of
-   commit bb509fe the droop latency at fast read 1.61 cycles where the full extraction reads 1.05
+   them carries almost nothing, while the same capacitance to ground loads the compensation. The
+   taps then lagged a 110 mV rail step by +5 mV at 20 ns against -1.9 mV for the full extraction
+   (tt, a scratch edge bench of the ladder with the mux as load), and in the CI run of commit
+   bb509fe the droop latency at fast read 1.61 cycles where the full extraction reads 1.05
    (``signoff sim`` of the latency bench at fast). Leaving the couplings out read 1.05 cycles but
-   +0.9 mV at 20 ns. ``scripts/decouple_caps.py`` now splits each such coupling at each end by
-   the other net's DC ratio k of the rail, C k to vdd and C (1 - k) to vss, which draws the same
-   current as long as the nets follow their ratios. The edge errors then lie within 0.3 mV of the
-   full extraction's from 20 ns on at tt, slow and fast, and a nominal trip run at tt reads every
-   code as the full extraction does.
+   +0.9 mV at 20 ns at tt. ``scripts/decouple_caps.py`` now splits each such coupling at each end
+   by the other net's DC ratio k of the rail, C k to vdd and C (1 - k) to vss, which draws the
+   same current as long as the nets follow their ratios. The edge errors then lie within 0.3 mV of
+   the full extraction's from 20 ns on at tt, slow and fast (within 4.9 mV in the first 5 ns), and
+   a nominal trip run at tt reads every code as the full extraction does.
 
 Tap mux and capture layout
 --------------------------

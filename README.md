@@ -149,13 +149,16 @@ given in the datasheet.
 Nothing of the specification is open, and `signoff/pending` is empty. The reduced ladder netlist
 was compared with the full extraction on scratch configurations that differ only in reading
 `build/extracted/ladder.spice` (nominal `signoff sim` runs): the trip points at tt agree at every
-code, the droop latency at fast reads 1.041 cycles against 1.046, and after a 110 mV rail step
-the taps' worst error agrees within 0.3 mV from 20 ns on at tt, slow and fast (within 1.7 mV at 2
-to 5 ns). The trip rows were also run once outside CI on the fully extracted core (90 samples, a
-scratch copy of commit 4cd91e7 with the full extraction and KLU): largest -17.4 to 23.6, -15.9 to
-21.5 and -23.5 to 31.3 mV, smallest -19.3 to 16.9, -17.6 to 14.7 and -25.8 to 24.4 mV at tt, slow
-and fast. The reduction keeps the device order and so the mismatch draws, and the CI rows above
-agree with these within 0.1 mV.
+code, and the droop latency at fast reads 1.041 cycles against 1.046. A scratch deck of the ladder
+with the mux as load, which is not part of the project, stepped the rail by 110 mV: from 20 ns on
+the taps' worst error agrees within 0.3 mV at tt, slow and fast, but in the first 5 ns it differs
+by up to 1.7 mV, and at fast 5 ns after the step the reduced ladder's worst tap reads -2.7 mV
+where the full extraction's reads +2.2 mV. The droop latency, which reads the first decisions
+after a rail edge, agreed within 0.005 cycles. The trip rows were also run once outside CI on the
+fully extracted core (90 samples, a scratch copy of commit 4cd91e7 with the full extraction and
+KLU): largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to 31.3 mV, smallest -19.3 to 16.9, -17.6 to
+14.7 and -25.8 to 24.4 mV at tt, slow and fast. The reduction keeps the device order and so the
+mismatch draws, and the CI rows above agree with these within 0.1 mV.
 
 The plan allows the trip error mean to move by at most 2 mV from the schematic to the extracted
 layout. Against the first landing's all-schematic mismatch runs, the means of earlier CI runs with
