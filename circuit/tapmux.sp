@@ -72,4 +72,13 @@ xmt7n t7 en7 tap vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmt7p t7 enb7 tap vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr7n r7 en7 ref vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr7p r7 enb7 ref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output capacitors
+* the tap output carries about 60 ff to vss and 12 ff to vdd (eight gates' junctions, the latch input
+* and its wire), which the selected ladder tap alone would have to move with the rail, so a 5 ns droop
+* left it up to 5 mv behind (rail-referred) at the next decision. 28 ff to vdd holds the output at a
+* ratio of 0.28, the middle of the codes' 0.261 to 0.300. ref gets the same capacitor to vss, so both
+* outputs show the ladders the same impedance.
+xcct tap vdd cap_cmim w=4.27u l=4.27u
+xccr ref vss cap_cmim w=4.27u l=4.27u
 .ends tapmux

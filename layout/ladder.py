@@ -88,7 +88,8 @@ def main(argv=None):
 
     design, unit = ladder_units.build()
     taps = [f"t{c}" for c in range(ladder_units.CODES)]
-    _, edges = ladder_units.ladder_instances(design, unit, "vss", "vdd", taps, "rm")
+    junctions = ladder_units.junction_names("jm")
+    _, edges = ladder_units.ladder_instances(design, unit, "vss", "vdd", taps, "rm", junctions)
     count = len(edges)
     place = positions(count)
     length = unit["l"]
@@ -132,9 +133,10 @@ def main(argv=None):
     near_head = length + 0.28
     tie_metal = length + TIE_BASE + 0.3
 
-    # capacitor columns over the middle of the array
+    # capacitor columns over the middle of the array, taps then junctions
+    held = taps + junctions
     middle = right / 2
-    cap_x = [middle + (c - (len(taps) - 1) / 2) * CAP_PITCH for c in range(len(taps))]
+    cap_x = [middle + (c - (len(held) - 1) / 2) * CAP_PITCH for c in range(len(held))]
     inner_rail = track_y[nets[-1]] + 1.5
     cap_base = inner_rail + RAIL + PLATE
     outer_rail = cap_base + max(sides_down) + 2 * PLATE + 1.0 + max(sides_up) + 2 * PLATE
@@ -147,8 +149,8 @@ def main(argv=None):
         x = (place[index] + 1) * PITCH
         spans[upper].append(x + NEAR_STUB)
         spans[lower].append(x + FAR_STUB)
-    for c, tap in enumerate(taps):
-        spans[tap].append(cap_x[c])
+    for c, net in enumerate(held):
+        spans[net].append(cap_x[c])
 
     axis = -ROW_GAP / 2
     main_side = Side(top, layout, axis, False)
@@ -185,10 +187,10 @@ def main(argv=None):
                                   ("Via3", "Metal3", "Metal4"), ("Via4", "Metal4", "Metal5")):
             side.via(cut, lower, upper, spine + 1.0, tie_metal, (0.4, 0.4), (0.4, 0.4))
 
-        # compensation capacitors, top plate strapped to the tap track
-        for c, tap in enumerate(taps):
+        # compensation capacitors, top plate strapped to the tap or junction track
+        for c, net in enumerate(held):
             x = cap_x[c]
-            y = track_y[tap]
+            y = track_y[net]
             low, high = sides_down[c], sides_up[c]
             side.place(caps[low], x - low / 2, cap_base, low)
             high_base = outer_rail - PLATE - high
@@ -196,8 +198,9 @@ def main(argv=None):
             side.via("Via4", "Metal4", "Metal5", x, y, (0.29, WIRE), (0.62, 0.62))
             side.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
             side.box("TopMetal1", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, high_base + high / 2)
-            name = tap if side is main_side else replica_name[tap]
-            side.label("TopMetal1", name, x - STRAP / 2, y + 2.0, x + STRAP / 2, y + 4.0)
+            if net in taps:
+                name = net if side is main_side else replica_name[net]
+                side.label("TopMetal1", name, x - STRAP / 2, y + 2.0, x + STRAP / 2, y + 4.0)
 
         # plate rails
         side.box("Metal5", cap_left, inner_rail, spine + 2.0, inner_rail + RAIL)

@@ -42,8 +42,10 @@ top = layout.create_cell("tapmux")
 POLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 NWELL = layout.layer(31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
-VIA = {1: (19, 0), 2: (29, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOP_VIA = layout.layer(125, 0)
+TOP_METAL = layout.layer(126, 0)
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -93,12 +95,21 @@ ptap = device("ptap1", {"w": "0.78u", "l": "0.78u"})
 ntap = device("ntap1", {"w": "1u", "l": "0.78u"})
 
 
+# output capacitors, one past each end of the row: tap's to vdd on the left, ref's to vss on the
+# right, each bus reaching its own capacitor over the same length
+CAP = 4.27
+CAP_GAP = 1.73
+Y_CAP = 2.0
+X_TAP_CAP = -CAP_GAP - CAP
+X_REF_CAP = WIDTH + CAP_GAP
+output_cap = device("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"})
+
 # rails, wells and buses along the row
-metal(1, 0, 0, WIDTH, 0.8)
-metal(1, 0, 8.05, WIDTH, 8.85)
+metal(1, X_TAP_CAP - 0.6, 0, X_REF_CAP + CAP + 0.6, 0.8)
+metal(1, X_TAP_CAP - 0.6, 8.05, X_REF_CAP + CAP + 0.6, 8.85)
 rect(NWELL, 0, 5.95, WIDTH, 9.2)
-metal(3, 0.2, Y_TAP_BUS - 0.15, WIDTH - 0.2, Y_TAP_BUS + 0.15)
-metal(3, 0.2, Y_REF_BUS - 0.15, WIDTH - 0.2, Y_REF_BUS + 0.15)
+metal(3, -0.7, Y_TAP_BUS - 0.15, WIDTH - 0.2, Y_TAP_BUS + 0.15)
+metal(3, 0.2, Y_REF_BUS - 0.15, WIDTH + 0.7, Y_REF_BUS + 0.15)
 pin(1, 0.2, 0.2, 0.6, 0.6, "vss")
 pin(1, 0.2, 8.25, 0.6, 8.65, "vdd")
 pin(3, 0.2, Y_TAP_BUS - 0.15, 0.6, Y_TAP_BUS + 0.15, "tap")
@@ -158,6 +169,21 @@ for code in range(CODES):
     pin(2, xd - 0.15, Y_EN - 0.17, xd + 0.15, Y_EN + 0.17, f"en{code}")
     pin(1, x0 + X_TAP + 0.07, 4.6, x0 + X_TAP + 0.23, 5.2, f"t{code}")
     pin(1, x0 + X_REF + 0.58, 4.6, x0 + X_REF + 0.74, 5.2, f"r{code}")
+
+# each bus up to topmetal1 and across onto its capacitor's top plate; each bottom plate down to its rail
+for x_cap, x_via, y_bus, y_rail in ((X_TAP_CAP, -0.5, Y_TAP_BUS, 8.45), (X_REF_CAP, WIDTH + 0.5, Y_REF_BUS, 0.4)):
+    place(output_cap, x_cap, Y_CAP)
+    for level in (3, 4):
+        square(layout.layer(*VIA[level]), x_via, y_bus, 0.095)
+    square(layout.layer(*METAL[4]), x_via, y_bus, 0.2)
+    square(layout.layer(*METAL[5]), x_via, y_bus, 0.31)
+    square(TOP_VIA, x_via, y_bus, 0.21)
+    rect(TOP_METAL, min(x_via - 0.82, x_cap + 2), y_bus - 0.82, max(x_via + 0.82, x_cap + CAP - 2), y_bus + 0.82)
+    x_plate = x_cap + CAP / 2
+    rect(layout.layer(*METAL[5]), x_plate - 0.3, min(y_rail, Y_CAP), x_plate + 0.3, max(y_rail, Y_CAP + CAP))
+    for level in (1, 2, 3, 4):
+        square(layout.layer(*VIA[level]), x_plate, y_rail, 0.095)
+        square(layout.layer(*METAL[level + 1]), x_plate, y_rail, 0.2)
 
 os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
 layout.write(args.output)

@@ -38,13 +38,12 @@ C_AREA = 1.5e-15
 C_PERIM = 0.04e-15
 
 # tapmux load on every ladder tap (one off gate, nmos 4u, pmos 1u), from scratch op runs of single
-# devices at tt: junction and overlap to vss and to vdd. The output node with the latch input and its
-# wire sits on the selected tap only, so its share is spread over all eight, which the tap segments
-# equalise within nanoseconds.
+# devices at tt: junction and overlap to vss and to vdd. The mux outputs carry their own capacitors,
+# so the selected tap sees no more than the others. The replica pins carry the same load, so the part
+# to vdd moves both sides alike: the main taps are left to move with it, and tap minus ref follows
+# the rail.
 MUX_PIN_VSS = 3.7e-15
 MUX_PIN_VDD = 0.7e-15
-MUX_OUT_VSS = 60e-15
-MUX_OUT_VDD = 12e-15
 
 # targets
 R_TOTAL = 300e3
@@ -53,12 +52,19 @@ GRID_LIMIT_MV = 3.0
 SIGMA_PCT = 0.23
 MAX_UNITS = 100
 C_TAP = 0.55e-12
-# charge that the wiring of each main tap draws in a rail step, per volt: its own capacitors and the
-# share of the inner nodes' capacitors that reaches it through the ladder. read by --wiring from the
-# extracted layout (signoff extract signoff/ladder.toml, capacitance only) of the ladder drawn with
-# these values, which reads them back to 0.01 ff; the layout drawn before them gave the same within
-# 0.1 ff. t0 takes most of the top chain's wiring.
-WIRE_CHARGE = [43.57e-15, 2.22e-15, 2.05e-15, 1.87e-15, 1.76e-15, 2.07e-15, 1.91e-15, -2.20e-15]
+# junctions of the top chain, in units above t0, each held at its ratio by its own pair of capacitors.
+# without them the chain's body and wiring charge reached t0 over hundreds of ns, while t0's capacitor
+# to vss was cut for all of it at once, so a droop left the taps 9 mV below their share at slow. a
+# junction's parasitic charge is carried by extra capacitance to vdd, because near vdd a cut to vss
+# would go negative.
+JUNCTIONS = (6, 12, 18, 24, 30)
+C_JUNCTION = 0.15e-12
+# charge that the wiring of each compensated node (t0 to t7, then the junctions) draws in a rail step,
+# per volt: its own capacitors and the share of the inner nodes' capacitors that reaches it through
+# the ladder. read by --wiring from the extracted layout (signoff extract signoff/ladder.toml,
+# capacitance only) of the ladder drawn with these values.
+WIRE_CHARGE = [4.07e-15, 2.59e-15, 2.68e-15, 2.66e-15, 2.34e-15, 2.12e-15, 1.48e-15, -2.50e-15,
+               6.34e-15, 9.62e-15, 13.25e-15, 16.84e-15, 47.56e-15]
 WIDTHS = [round(0.5 + 0.1 * i, 1) for i in range(36)]
 
 
@@ -386,24 +392,46 @@ def tree_of(expr):
     return chain()
 
 
-def ladder_instances(design, unit, low, high, taps, prefix):
-    """Resistor lines and edges of one ladder from node low up to node high through taps t7..t0."""
+def split_top(design, junctions=None):
+    """Element expressions from vss with the top chain cut at the junctions."""
+    junctions = JUNCTIONS if junctions is None else tuple(junctions)
+    elements = list(design["elements"])
+    top = elements[-1].split("+")
+    whole = len(top) - (0 if top[-1] == "u" else 1)
+    cuts = [0] + list(junctions)
+    if any(b <= a for a, b in zip(cuts, cuts[1:])) or (junctions and junctions[-1] >= whole):
+        raise ValueError(f"junctions {junctions} do not fit a top chain of {whole} whole units")
+    pieces = ["+".join(top[a:b]) for a, b in zip(cuts, cuts[1:])] + ["+".join(top[cuts[-1]:])]
+    return elements[:-1] + pieces
+
+
+def ladder_instances(design, unit, low, high, taps, prefix, junctions=()):
+    """Resistor lines and edges of one ladder from node low up to node high through taps t7..t0 and
+    the named junctions of the top chain."""
     writer = Writer(unit, "vss")
-    nodes = [low] + [taps[c] for c in reversed(range(CODES))] + [high]
-    for expr, a, b in zip(design["elements"], nodes, nodes[1:]):
+    nodes = [low] + [taps[c] for c in reversed(range(CODES))] + list(junctions) + [high]
+    elements = split_top(design, JUNCTIONS[:len(junctions)]) if junctions else design["elements"]
+    for expr, a, b in zip(elements, nodes, nodes[1:]):
         writer.place(expr, a, b, prefix)
     return writer.lines, writer.edges
 
 
-def compensation(design, unit, c_tap=C_TAP):
-    """Capacitors to vdd and vss at every tap that hold it at its ratio through a rail edge.
+def junction_names(prefix):
+    return [f"{prefix}{i + 1}" for i in range(len(JUNCTIONS))]
 
-    The capacitor to vdd is k c_tap. The one to vss is cut so that the charge every tap receives in a
-    rail step is exactly its ratio, counting the tap's own wire and mux load and the share that reaches
-    it from the rhigh body capacitance of the inner nodes (resistive division with the taps held).
-    Returns the two lists and the tap ratios of the nodal solution.
+
+def compensation(design, unit, c_tap=C_TAP, c_junction=C_JUNCTION):
+    """Capacitors to vdd and vss at every tap and junction that hold it at its ratio through a rail edge.
+
+    The capacitor to vdd is k c. The one to vss is cut so that the charge every node receives in a
+    rail step is exactly its ratio, counting its own wire and the share that reaches it from the rhigh
+    body capacitance of the inner nodes (resistive division with taps and junctions held). A tap's mux
+    pin load to vss is counted there too; its load to vdd is left to move the tap, as it moves the
+    replica.
+    Returns the two lists (taps t0 to t7, then the junctions) and the nodes' ratios.
     """
-    _, edges = ladder_instances(design, unit, "vss", "vdd", [f"t{c}" for c in range(CODES)], "n")
+    held_names = [f"t{c}" for c in range(CODES)] + junction_names("j")
+    _, edges = ladder_instances(design, unit, "vss", "vdd", held_names[:CODES], "n", held_names[CODES:])
     names = sorted({n for e in edges for n in e} - {"vss", "vdd"})
     index = {n: i for i, n in enumerate(names)}
     g = np.zeros((len(names), len(names)))
@@ -425,21 +453,26 @@ def compensation(design, unit, c_tap=C_TAP):
             if x in index:
                 body[index[x]] += end_cap
 
-    taps = [index[f"t{c}"] for c in range(CODES)]
-    inner = [i for i in range(len(names)) if i not in taps]
-    share = -g[np.ix_(taps, inner)] @ np.linalg.inv(g[np.ix_(inner, inner)])
+    held = [index[n] for n in held_names]
+    inner = [i for i in range(len(names)) if i not in held]
+    share = -g[np.ix_(held, inner)] @ np.linalg.inv(g[np.ix_(inner, inner)])
     arriving = share @ (body[inner] * fraction[inner])
 
     up, down = [], []
-    for c, t in enumerate(taps):
-        k = fraction[t]
-        c_up = k * c_tap
-        c_vss = MUX_PIN_VSS + MUX_OUT_VSS / CODES + body[t]
-        c_vdd = MUX_PIN_VDD + MUX_OUT_VDD / CODES
-        c_dn = (c_up * (1 - k) + c_vdd * (1 - k) - c_vss * k - arriving[c] - WIRE_CHARGE[c]) / k
+    for position, node in enumerate(held):
+        k = fraction[node]
+        c_load = MUX_PIN_VSS + MUX_PIN_VDD
+        if position < CODES:
+            c_up = k * c_tap
+            c_dn = (c_up * (1 - k) - (c_load + body[node]) * k - arriving[position] - WIRE_CHARGE[position]) / k
+        else:
+            c_dn = (1 - k) * c_junction
+            c_up = k * c_junction + (body[node] * k + arriving[position] + WIRE_CHARGE[position]) / (1 - k)
+        if c_dn <= 0:
+            raise ValueError(f"{held_names[position]} needs a negative capacitor to vss")
         up.append(c_up)
         down.append(c_dn)
-    return up, down, [float(fraction[t]) for t in taps]
+    return up, down, [float(fraction[n]) for n in held]
 
 
 # wiring charge from an extracted netlist
@@ -454,13 +487,15 @@ def spice_value(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def wiring_charge(text):
-    """Charge per volt of rail step that each main tap gives to the extracted wiring.
+def wiring_charge(text, junctions=None):
+    """Charge per volt of rail step that each main tap and junction gives to the extracted wiring.
 
     Rail fractions come from the rhigh units alone. Nets outside the main ladder (replica, vref,
-    floating poly) are taken as held. The charge that an inner node needs reaches the taps as the
-    compensation's body charge does, through the ladder with the taps held.
+    floating poly) are taken as held. The charge that an inner node needs reaches the taps and
+    junctions as the compensation's body charge does, through the ladder with them held. A junction
+    is found as the node that many units above t0 on the top chain, whose nets carry no names.
     """
+    junctions = JUNCTIONS if junctions is None else tuple(junctions)
     resistors, capacitors = [], []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -504,12 +539,23 @@ def wiring_charge(text):
     fraction = dict(zip(names, np.linalg.solve(g, rhs)))
     fraction["vdd"] = 1.0
 
+    above = sorted((f, n) for n, f in fraction.items() if f > fraction["t0"] + 1e-9 and n != "vdd")
+    step = (1 - fraction["t0"]) / (len(above) + 1)
+    chain = []
+    for units in junctions:
+        if units > len(above):
+            raise ValueError(f"no junction {units} units above t0 on a top chain of {len(above) + 1}")
+        f, name = above[units - 1]
+        if abs(f - fraction["t0"] - units * step) > 1e-6:
+            raise ValueError("the top chain is not a series chain of equal units")
+        chain.append(name)
+
     need = np.zeros(len(names))
     for a, b, c in capacitors:
         for x, y in ((a, b), (b, a)):
             if x in index:
                 need[index[x]] += c * (fraction[x] - fraction.get(y, 0.0))
-    held = [index[t] for t in taps]
+    held = [index[t] for t in taps + chain]
     inner = [i for i in range(len(names)) if i not in held]
     share = -g[np.ix_(held, inner)] @ np.linalg.inv(g[np.ix_(inner, inner)])
     return list(need[held] + share @ need[inner])
@@ -518,8 +564,9 @@ def wiring_charge(text):
 def netlist(design, unit):
     main_taps = [f"t{c}" for c in range(CODES)]
     replica_taps = [f"r{c}" for c in range(CODES)]
-    main, main_edges = ladder_instances(design, unit, "vss", "vdd", main_taps, "rm")
-    replica, replica_edges = ladder_instances(design, unit, "vref", "vref", replica_taps, "rr")
+    main, main_edges = ladder_instances(design, unit, "vss", "vdd", main_taps, "rm", junction_names("jm"))
+    replica, replica_edges = ladder_instances(design, unit, "vref", "vref", replica_taps, "rr",
+                                              junction_names("jr"))
     if not len(main_edges) == len(replica_edges) == design["units"]:
         raise RuntimeError("unit count of the written ladders differs from the design")
     up, down, _ = compensation(design, unit)
@@ -539,15 +586,24 @@ def netlist(design, unit):
     out += replica
     sides = [(mim_side(u), mim_side(d)) for u, d in zip(up, down)]
     out += ["", "* compensation, top plate on the tap so the bottom-plate parasitic lands on a rail",
-            "* the vss capacitor is cut by the extracted wiring charge, the estimated mux load and the rhigh",
-            "* body load of each tap"]
-    for c, (side_up, side_dn) in enumerate(sides):
+            "* the vss capacitor is cut by the extracted wiring charge, the estimated mux load to vss and the",
+            "* rhigh body load of each tap"]
+    for c, (side_up, side_dn) in enumerate(sides[:CODES]):
         out.append(f"xcu{c} t{c} vdd cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
         out.append(f"xcd{c} t{c} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
-    out += ["", "* replica taps carry the same two capacitors, both to vss, to match the main tap impedance"]
-    for c, (side_up, side_dn) in enumerate(sides):
+    out += ["", f"* top chain junctions, {', '.join(str(j) for j in JUNCTIONS)} units above t0, each held at its",
+            "* ratio, its parasitic charge carried by extra capacitance to vdd"]
+    for name, (side_up, side_dn) in zip(junction_names("jm"), sides[CODES:]):
+        out.append(f"xcu{name} {name} vdd cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
+        out.append(f"xcd{name} {name} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
+    out += ["", "* replica taps and junctions carry the same two capacitors, both to vss, so both ladders",
+            "* settle alike"]
+    for c, (side_up, side_dn) in enumerate(sides[:CODES]):
         out.append(f"xqu{c} r{c} vss cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
         out.append(f"xqd{c} r{c} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
+    for name, (side_up, side_dn) in zip(junction_names("jr"), sides[CODES:]):
+        out.append(f"xqu{name} {name} vss cap_cmim w={side_up:.2f}u l={side_up:.2f}u")
+        out.append(f"xqd{name} {name} vss cap_cmim w={side_dn:.2f}u l={side_dn:.2f}u")
     out += [".ends ladder", ""]
     return "\n".join(out)
 
@@ -561,8 +617,9 @@ def report(design, unit):
              "bottom " + design["elements"][0],
              "top    " + design["elements"][-1]]
     up, down, _ = compensation(design, unit)
+    held = [f"t{c}" for c in range(CODES)] + junction_names("j")
     lines.append("compensation (fF, to vdd / to vss): " + "  ".join(
-        f"t{c} {u * 1e15:.1f}/{d * 1e15:.1f}" for c, (u, d) in enumerate(zip(up, down))))
+        f"{name} {u * 1e15:.1f}/{d * 1e15:.1f}" for name, u, d in zip(held, up, down)))
     for c in range(CODES):
         sigma = SMM_RSH / math.sqrt(unit["w"] * unit["l"]) * math.sqrt(design["rel_variance"][c])
         below = design["elements"][CODES - 1 - c] if c < CODES - 1 else "bottom chain"

@@ -29,7 +29,7 @@ OVERDRIVES = (0.002, 0.02, 0.1)
 SOURCE_UNITS = 14
 UNIT = "rhigh w=2.6u l=7.52u"
 CAP_UP = "cap_cmim w=9.73u l=9.73u"
-CAP_DOWN = "cap_cmim w=15.80u l=15.80u"
+CAP_DOWN = "cap_cmim w=16.11u l=16.11u"
 
 # model sweep: the rail falls one step a decision over the span either side of each threshold
 SWEEP_SPAN = 0.08
