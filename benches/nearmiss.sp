@@ -29,10 +29,15 @@ while s_index lt 2
   alter @vstep[pwl] = [ 0 0 1u 0 ]
 
   * trip point, rail static
+  * the search runs with gear's truncation bound tightened from 7 to 2, as the trip bench does,
+  * because a decision balanced on the threshold can stop ngspice with a timestep too small. the
+  * droops, 5 mv clear of it, run at the default.
   let s_low = s_nominal[s_code] - 0.008
   let s_high = s_nominal[s_code] + 0.008
   let s_steps = 6
+  option trtol=2
 .include benches/ctl/step_search.ctl
+  option trtol=7
   if s_converged eq 0
     let s_failed = 1
   end

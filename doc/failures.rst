@@ -77,6 +77,36 @@ Fully extracted ladder too slow for CI's core benches
    the full extraction's from 20 ns on at tt, slow and fast (within 4.9 mV in the first 5 ns), and
    a nominal trip run at tt reads every code as the full extraction does.
 
+Taps lagged and overshot a fast droop
+   On the extracted core of ff54ace, 5 ns droops from 100 mV above to 5 mV above the trip point
+   flagged 3 times at slow and once at tt in the near-miss bench, with the taps' error at the
+   rail after the edge up to 9.1 mV at slow and 5.4 mV at tt. A scratch step bench of the core
+   (110 mV in 5 ns, clock held in reset, code 0) showed two causes. First, t0 alone jumped
+   19.5 mV (slow) and 14 mV (tt) past its share at the edge's end and came back over 10 to 20 ns.
+   Its capacitor to vss had been cut for the 78 fF a volt of rhigh body and wiring charge that the
+   51-unit top chain returns through t0, but that charge arrives over the chain's own time
+   constant of hundreds of nanoseconds. Second, the replica taps moved 1.5 to 2 mV with the rail
+   (r0 5.9 mV at the edge's end), because every replica pin and the ref output couple to vdd
+   through the mux PMOS junctions and the latch input, while the main taps were compensated
+   against the same coupling. Tap minus ref then carried the replica's error.
+
+   The top chain is now cut by five junctions, 6 to 30 units above t0, each held at its ratio by
+   its own capacitors, and the compensation leaves each tap's coupling to vdd to move the tap as
+   it moves the replica. The first junction set, 10 to 40 units above t0 with the parasitic
+   charge cut from the vss capacitor, needed a negative capacitor at 40 units, so a junction now
+   carries its charge on extra capacitance to vdd. The selected tap still lagged by up to 5 mV
+   at the first decision after the edge, because the mux output's own 72 fF had been spread over
+   the eight taps in the compensation. The tap mux now has 28 fF from tap to vdd and the same
+   from ref to vss, so that the selected output holds its own ratio. The near-miss bench then
+   read no flag and 0.95 mV, 0.55 mV and 1.74 mV at tt, slow and fast (``signoff sim`` of the
+   nearmiss bench at each corner).
+
+Near-miss search stopped on the full extraction
+   The near-miss bench's trip search stopped with a timestep too small at node vdd at slow on a
+   scratch configuration that read the full ladder extraction, on a decision balanced at the
+   threshold. The search now runs with gear's truncation bound at 2, as the trip bench does, and
+   the droops, which keep 5 mV from the threshold, at the default of 7.
+
 Tap mux and capture layout
 --------------------------
 
