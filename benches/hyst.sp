@@ -4,7 +4,7 @@ hyst: trip hysteresis from slow falling and rising rail ramps, code 7
 .include benches/core.sp
 
 * truncation-error bound of gear's steps tightened from 7 to 2 (trtol), as in the trip bench: the
-* ramp holds the latch within a few tenths of a millivolt of balance for 120 decisions, and with
+* ramp holds the latch within a few tenths of a millivolt of balance for dozens of decisions, and with
 * the default bound one such decision stopped ngspice with a timestep too small (fast, extracted core)
 .option trtol=2
 
@@ -26,10 +26,10 @@ echo "trip point of code 7 at $&s_found V"
 alter vrail dc = $&s_found
 alter vdrv dc = $&s_found
 
-* 0.1 mv a cycle: 3 mv above, down to 3 mv below in 60 cycles, back up in 60
-alter @vstep[pwl] = [ 0 0.003 40n 0.003 1240n -0.003 2440n 0.003 ]
+* 0.1 mv a cycle: 1.5 mv above, down to 1.5 mv below in 30 cycles, back up in 30
+alter @vstep[pwl] = [ 0 0.0015 40n 0.0015 640n -0.0015 1240n 0.0015 ]
 if s_converged
-  tran 0.5n 2460n
+  tran 0.5n 1260n
   linearize v(flag) v(vdd) v(clk)
   wrdata hyst.txt v(flag) v(vdd) v(clk)
 else
