@@ -70,12 +70,16 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs
 CROSSING_BENCHES := ladder_op tapmux mux_ron decision offset capture_delay
 
 .PHONY: crossings
-crossings: logic layout
+crossings: logic layout extracted
 	mkdir -p build/crossings
 	@# one bench's corners in series, because a bench's runs share one folder under build/signoff
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 4 -I BENCH sh -c \
 	  'for corner in $(CROSSING_CORNERS); do signoff sim benches/crossings.toml BENCH --corner $$corner \
 	  --samples 0 > build/crossings/BENCH.$$corner.log 2>&1; echo "BENCH $$corner exit $$?"; done'
+	@# the near-miss droops on the extracted core, whose compensation sets the taps' error
+	@for corner in $(CROSSING_CORNERS); do signoff sim benches/crossings_core.toml nearmiss --corner $$corner \
+	  --samples 0 --out build/signoff/crossings_core.$$corner > build/crossings/nearmiss.$$corner.log 2>&1; \
+	  echo "nearmiss $$corner exit $$?"; done
 	@grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
 
 # the logic around the real-number model, on the rtl and on the synthesised netlist
