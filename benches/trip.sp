@@ -53,66 +53,78 @@ let s_ratio[5] = $s_ratio5
 let s_ratio[6] = $s_ratio6
 let s_ratio[7] = $s_ratio7
 
-* code 0 over +-64 mv in a coarse and a fine pass. codes 1 to 7 in one pass within +-3.2 mv of code 0
-* scaled by this sample's tap ratios, which already carry the ladder's mismatch. every code resolves
-* 0.1 mv or finer from its own operating point.
+* code 0 in a coarse pass over +-16 mv and a fine pass over +-3.2 mv about the coarse bracket's
+* centre, each from its own operating point, because the coarse pass's rail steps leave about 1 % of
+* themselves on the taps for the ladder's slow time constant (about 250 ns). every later code in one
+* pass over +-1.6 mv about the code below it, scaled by this sample's tap ratios. with mismatch a
+* code lies 0.75 mv rms from that estimate and 1.17 mv rms from code 0 scaled the same way (trip
+* bench, 30 samples at tt, extracted core). every pass resolves 0.2 mv.
 let s_code = 0
 while s_code lt 8
   alter ven$&s_code dc = 1.2
   if s_code eq 0
-    let s_low = s_nominal[0] - 0.064
-    let s_high = s_nominal[0] + 0.064
-    let s_coarse = 5
-    let s_fine = 6
+    let s_centre = s_nominal[0]
+    let s_half = 0.016
+    let s_pass_steps = 3
+    let s_passes = 2
   else
-    let s_guess = s_trip[0]*s_ratio[0]/s_ratio[s_code]
-    let s_low = s_guess - 0.0032
-    let s_high = s_guess + 0.0032
-    let s_coarse = 0
-    let s_fine = 6
+    let s_below = s_code - 1
+    let s_centre = s_trip[s_below]*s_ratio[s_below]/s_ratio[s_code]
+    let s_half = 0.0016
+    let s_pass_steps = 4
+    let s_passes = 1
   end
+  let s_estimate = s_centre
 
-  * a pass is run again, four passes at most: over +-12.8 mv once when the narrow window missed
-  * the code (codes 6 and 7 of one tt sample lay 3.8 mv and 3.9 mv off their estimates), and with
-  * its window moved 0.37 mv up when its transient stopped converging on a decision
-  let s_window_low = s_low
-  let s_window_high = s_high
-  let s_window_coarse = s_coarse
-  let s_attempt = 0
-  let s_wide = 0
-  let s_done = 0
-  while s_done eq 0
-.include benches/ctl/two_pass_search.ctl
-    let s_attempt = s_attempt + 1
-    if (s_converged eq 1) | (s_attempt ge 4)
-      let s_done = 1
-    else
-      if s_stuck eq 1
-        echo "code $&s_code: the transient stopped converging on a decision, so the pass runs again 0.37 mV up"
-        let s_window_low = s_window_low + 0.00037
-        let s_window_high = s_window_high + 0.00037
+  * a pass runs again, four times at most: over twice its window with one step more when no decision
+  * confirmed one of its ends, and 0.37 mv up when its transient stopped converging
+  let s_pass = 0
+  while s_pass lt s_passes
+    let s_low = s_centre - s_half
+    let s_high = s_centre + s_half
+    let s_steps = s_pass_steps
+    let s_attempt = 0
+    let s_done = 0
+    while s_done eq 0
+.include benches/ctl/step_search.ctl
+      let s_attempt = s_attempt + 1
+      if (s_converged eq 1) | (s_attempt ge 4)
+        let s_done = 1
       else
-        if (s_code gt 0) & (s_wide eq 0)
-          echo "code $&s_code lies outside +-3.2 mV of its scaled estimate, searched again over +-12.8 mV"
-          let s_wide = 1
-          let s_window_low = s_guess - 0.0128
-          let s_window_high = s_guess + 0.0128
-          let s_window_coarse = 3
+        if s_stuck eq 1
+          echo "code $&s_code: the transient stopped converging on a decision, so the pass runs again 0.37 mV up"
+          let s_low = s_low + 0.00037
+          let s_high = s_high + 0.00037
         else
-          let s_done = 1
+          let s_centre = (s_low + s_high)/2
+          let s_half = s_high - s_low
+          let s_low = s_centre - s_half
+          let s_high = s_centre + s_half
+          let s_steps = s_steps + 1
+          let s_span = s_half*1000
+          echo "code $&s_code: an end of the window was not confirmed, so the pass runs again over +-$&s_span mV"
         end
       end
-      let s_low = s_window_low
-      let s_high = s_window_high
-      let s_coarse = s_window_coarse
-      let s_fine = 6
+    end
+    if s_converged eq 0
+      let s_pass = s_passes
+    else
+      let s_centre = (s_found_low + s_found_high)/2
+      let s_half = 0.0032
+      let s_pass_steps = 5
+      let s_pass = s_pass + 1
     end
   end
+
   let s_trip[s_code] = s_found
   if s_converged eq 0
     let s_failed = 1
   end
   echo "trip point of code $&s_code at $&s_found V"
+  if s_code gt 0
+    let s_offset = (s_found - s_estimate)*1000
+    echo "code $&s_code lies $&s_offset mV from its estimate"
+  end
   alter ven$&s_code dc = 0
   let s_code = s_code + 1
 end

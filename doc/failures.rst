@@ -277,15 +277,17 @@ Single-transient trip search read code 0 low
    (slow) below the earlier search with a fresh operating point a step. A rail step leaves
    about 1 % of itself on the taps for the ladder's slow time constant of about 250 ns, and the
    first steps of code 0 are 32 to 64 mV. Code 0 now runs a coarse pass and a fine pass, each
-   in its own transient from its own operating point, with the fine window 1 mV wider each way
+   in its own transient from its own operating point, with the fine window 1.2 mV wider each way
    than the coarse bracket.
 
 Trip search windows too narrow with mismatch
    Codes 1 to 7 were first searched within +-3.2 mV of code 0 scaled by the sample's own tap
    ratios. In the first CI run with the blocks extracted, 8 of 90 mismatch samples had a code
    outside that window (codes 6 and 7 of tt sample 4 lay 3.8 mV and 3.9 mV below their
-   estimates), so the runs gave no figure. A code that the narrow window misses is now searched
-   once more over +-12.8 mV.
+   estimates), so the runs gave no figure. A pass now runs again over twice its window whenever
+   no decision confirmed one of its ends. Codes 1 to 7 are now centred on the code below them,
+   scaled by the tap ratios. With mismatch a code lies 0.75 mV rms from that estimate and 1.17 mV
+   rms from code 0 scaled the same way (trip bench, 30 samples at tt, extracted core).
 
 Ratio operating point with the latch inputs floating
    The operating point that reads the tap ratios ran with no code selected, so the latch inputs

@@ -1,4 +1,5 @@
 * bisection of the rail between s_low and s_high in s_steps decisions of one transient
+* an end of the window counts as confirmed once a decision has moved it
 * the first decision (15 ns) only settles, 3 mv above the first step or at the window's top. the
 * rail goes to the first step at 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag is
 * read at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the reset
@@ -10,6 +11,8 @@
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
 set s_stuck_flag = 0
+set s_low_confirmed = 0
+set s_high_confirmed = 0
 let s_step_count = s_steps
 set s_step_total = "$&s_step_count"
 let s_settle = (s_low + s_high)/2 + 0.003
@@ -34,7 +37,9 @@ while s_step lt s_steps
 end
 let s_end_time = 44.5n + 20n*(s_steps - 1)
 set s_step_now = 0
-tran 0.5n $&s_end_time
+* steps up to 2 ns through the quiet part of each phase. every stop sets a breakpoint, so the stops
+* stay exact
+tran 0.5n $&s_end_time 0 2n
 
 * a transient that stops converging (a decision right on the threshold) pauses short of its stop
 * and resumes no further, so every read checks the time it was taken at
@@ -71,8 +76,10 @@ while $s_step_now lt $s_step_total
   let s_read = v(flag)[length(v(flag)) - 1]
   if s_read gt $s_rail_level/2
     set s_low_level = "$s_rail_level"
+    set s_low_confirmed = 1
   else
     set s_high_level = "$s_rail_level"
+    set s_high_confirmed = 1
   end
   let s_next = $s_step_now + 1
   set s_step_now = "$&s_next"
@@ -88,15 +95,11 @@ delete all
 destroy all
 setplot const
 
-* a result pinned at either end of the window was never bracketed
+* the trip point may lie beyond an end that no decision moved
 let s_found = ($s_low_level + $s_high_level)/2
 let s_found_low = $s_low_level
 let s_found_high = $s_high_level
 let s_stuck = $s_stuck_flag
-let s_converged = 1 - s_stuck
-if (s_found - s_low) lt 0.0002
-  let s_converged = 0
-end
-if (s_high - s_found) lt 0.0002
-  let s_converged = 0
-end
+let s_low_open = 1 - $s_low_confirmed
+let s_high_open = 1 - $s_high_confirmed
+let s_converged = (1 - s_stuck)*(1 - s_low_open)*(1 - s_high_open)
