@@ -7,10 +7,11 @@ latency: droop latency from a 5 ns rail edge to the flag, whole monitor in norma
 set num_threads=1
 save v(flag) v(clk) v(xdut.xcore.tap) v(xdut.xcore.ref)
 
+* code 0's trip point within 12.8 mv of its threshold, 0.2 mv resolution
 setplot const
-let s_low = 1 - 0.064
-let s_high = 1 + 0.064
-let s_steps = 11
+let s_low = 1 - 0.0128
+let s_high = 1 + 0.0128
+let s_steps = 7
 .include benches/ctl/step_search.ctl
 let s_trip_point = s_found
 echo "trip point of code 0 at $&s_trip_point V"
@@ -49,7 +50,11 @@ while s_index lt 15
   let s_index = s_index + 1
 end
 
+* each phase's transient stops once the flag has risen, and a phase without a rise within 2.5
+* cycles of the edge's end prints no figure. the step is capped at 1 ns, not at the 0.2 ns output
+* step, because the quiet half of every cycle needs no finer step.
 let s_worst = 0
+let s_missed = 0
 let s_index = 0
 while s_index lt 15
   let s_phase = s_phases[s_index]
@@ -57,26 +62,38 @@ while s_index lt 15
   let s_edge_end = s_edge_start + 5n
   let s_stop = s_edge_end + 50n
   alter @vstep[pwl] = [ 0 0.1 $&s_edge_start 0.1 $&s_edge_end -0.01 1u -0.01 ]
-  tran 0.2n $&s_stop
-  meas tran s_flag_time when v(flag)=0.5 rise=1 td=$&s_edge_start > /dev/null
-  meas tran s_pin_fall when v(clk)=0.5 fall=1 td=54n > /dev/null
-  set s_flag_at = "$&s_flag_time"
-  set s_pin_at = "$&s_pin_fall"
+  stop when time > $&s_edge_start when v(flag) > 0.6
+  tran 0.2n $&s_stop 0 1n
+  let s_time_end = time[length(time) - 1]
+  set s_risen = 0
+  if s_time_end lt s_stop - 0.1n
+    set s_risen = 1
+    meas tran s_flag_time when v(flag)=0.5 rise=1 td=$&s_edge_start > /dev/null
+    meas tran s_pin_fall when v(clk)=0.5 fall=1 td=54n > /dev/null
+    set s_flag_at = "$&s_flag_time"
+    set s_pin_at = "$&s_pin_fall"
+  end
+  delete all
   destroy all
   setplot const
-  let s_cycles = ($s_flag_at - s_edge_end)/20n
-  let s_pin_phase = $s_pin_at - (55.05n - s_phase)
-  echo "phase $&s_pin_phase s: $&s_cycles cycles"
-  if s_cycles gt s_worst
-    let s_worst = s_cycles
+  if $s_risen
+    let s_cycles = ($s_flag_at - s_edge_end)/20n
+    let s_pin_phase = $s_pin_at - (55.05n - s_phase)
+    echo "phase $&s_pin_phase s: $&s_cycles cycles"
+    if s_cycles gt s_worst
+      let s_worst = s_cycles
+    end
+  else
+    let s_missed = s_missed + 1
+    echo "phase $&s_phase s (source edge): no flag within 2.5 cycles"
   end
   let s_index = s_index + 1
 end
 
-if s_converged
+if s_converged & (s_missed eq 0)
   echo "latency_cycles = $&s_worst"
 else
-  echo "trip search did not converge, so no figure is printed"
+  echo "trip search did not converge or a phase gave no flag, so no figure is printed"
 end
 .endc
 .end

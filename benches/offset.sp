@@ -72,8 +72,10 @@ xcf flag 0 cparasitic c=10f
 set num_threads=1
 save v(outn) v(outp)
 let half = vddc/2
-let lo = vrefc - 0.03
-let hi = vrefc + 0.03
+let window_low = vrefc - 0.03
+let window_high = vrefc + 0.03
+let lo = window_low
+let hi = window_high
 let x = lo
 let vn = 0
 let vp = 0
@@ -81,18 +83,15 @@ let ok = 1
 let step = 0
 let below = 0
 let above = 0
+let below_seen = 0
+let above_seen = 0
 let threshold = 0
 
-* threshold search: both ends must decide their own way, then bisect
+* threshold search: bisection of the window in 10 decisions
 * a step that leaves both outputs high is taken as the threshold itself, because the latch stays
 * undecided only within a fraction of a millivolt of it (slow corner, 0.9 V); both low is a failure.
-while step lt 12
-  if step = 1
-    let x = hi
-  end
-  if step gt 1
-    let x = (lo + hi)/2
-  end
+while step lt 10
+  let x = (lo + hi)/2
   alter vtap dc = $&x
   tran 20p 32n
   meas tran vnend find v(outn) at=31.5n > /dev/null
@@ -104,14 +103,6 @@ while step lt 12
   let above = (vp lt half) & (vn gt half)
   if (vn lt half) & (vp lt half)
     let ok = 0
-  end
-  if (step = 0) & (below = 0)
-    let ok = 0
-  end
-  if (step = 1) & (above = 0)
-    let ok = 0
-  end
-  if ok = 0
     break
   end
   if (below = 0) & (above = 0)
@@ -119,16 +110,41 @@ while step lt 12
     let hi = x
     break
   end
-  if (step gt 1) & (below = 1)
+  if below = 1
     let lo = x
+    let below_seen = 1
   end
-  if (step gt 1) & (above = 1)
+  if above = 1
     let hi = x
+    let above_seen = 1
   end
   let step = step + 1
 end
 let threshold = (lo + hi)/2
 
+* an end of the window that no decision confirmed must decide its own way, else the threshold
+* lies outside the window or the latch never decided
+let end_step = 0
+while (ok = 1) & (end_step lt 2)
+  let check = ((end_step = 0) & (below_seen = 0)) | ((end_step = 1) & (above_seen = 0))
+  if check
+    let x = window_low + (window_high - window_low)*end_step
+    alter vtap dc = $&x
+    tran 20p 32n
+    meas tran vnend find v(outn) at=31.5n > /dev/null
+    meas tran vpend find v(outp) at=31.5n > /dev/null
+    let vn = vnend
+    let vp = vpend
+    destroy all
+    if (end_step = 0) & ((vn gt half) | (vp lt half))
+      let ok = 0
+    end
+    if (end_step = 1) & ((vp gt half) | (vn lt half))
+      let ok = 0
+    end
+  end
+  let end_step = end_step + 1
+end
 
 if ok = 1
   let offset = 1000*(threshold - vrefc)

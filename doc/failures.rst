@@ -186,7 +186,8 @@ Tail probe search stopped early at slow
 Threshold search failed at the slow corner and 0.9 V
    A step within about 0.2 mV of the threshold left the latch undecided, both outputs high, at
    the end of the 10 ns low phase. Such a step now counts as the threshold. Both outputs low, or
-   either end of the search window not deciding its own way, still gives no figure.
+   an end of the search window that no step confirmed and that does not decide its own way when
+   it is tried, still gives no figure.
 
 Test logic
 ----------
@@ -247,13 +248,27 @@ Whole-circuit benches too slow
    stopped testmode runs with "timestep too small" at node vdd, and it moved trip points of
    the core by up to 3 mV against reltol 1e-4.
 
+Larger step caps
+   The whole-circuit decks cap ngspice's step at their output step, 0.5 ns, and the latency
+   phases at 0.2 ns. In scratch copies of the testmode deck at tt, 58 % of the accepted points of
+   the sweep lie within a nanosecond after a clock edge, where the error control sets the step,
+   and device evaluation takes 84 % of the analysis time, mostly for the logic's 500
+   transistors. In the level between codes 3 and 4 a 1 ns cap saved 3 % of the iterations, and a
+   2 ns cap stopped the run with "timestep too small" at node vdd on a gated clock edge, so the
+   testmode bench keeps its cap. The latency phases now cap the step at 1 ns, which saved 16 % of that bench's
+   iterations at tt and moved its worst latency by 0.001 cycles. The offset bench keeps its
+   20 ps cap: at 50 ps the thresholds of 8 of the 30 mismatch samples at tt moved by one to three
+   search steps (up to 0.18 mV), and at 100 ps one sample's moved by three.
+
 Testmode bench over 40 minutes a corner
    With nine rail levels, three-cycle sweep steps and 36 test cycles at every level, the
    testmode bench simulated 650 cycles at 3 to 5 s a cycle. It now holds five levels (below
-   code 0, between codes 1 and 2, 3 and 4, 5 and 6, above code 7), steps the sweep every two
-   cycles and stops each test stretch one code after the nominal trip. That is 266 cycles, about
-   13 minutes a corner in CI. A stretch long enough for the reference code must have finished,
-   or the run fails.
+   code 0, between codes 1 and 2, 3 and 4, 5 and 6, above code 7) and stops each test stretch
+   when a trip one code after the nominal one would have finished. That was 266 cycles with two
+   cycles a sweep step, about 13 minutes a corner in CI. The sweep now takes one decision a code,
+   with sel moved on the rising clock edge 10 ns before it, and the stretches end at the cycle
+   that such a trip needs, which leaves 208 cycles. A stretch long enough for the reference code
+   must have finished, or the run fails.
 
 Hysteresis read as a missing unit prefix
    The slow and fast hysteresis came out near 0.05 mV, which signoff took for a figure printed

@@ -13,6 +13,9 @@ CODES = 8
 NO_TRIP = CODES
 TESTMODE_LEVELS = 5
 
+# a decision counts for a sel step only if sel moved at least this long before its clock edge
+SEL_SETTLE = 8e-9
+
 
 def threshold(code):
     return 1.0 + code * 0.15 / 7
@@ -140,7 +143,7 @@ def sweep_flags(data):
         if value < 0:
             continue
         begin, end = time[start], time[stop - 1]
-        inside = np.nonzero((edges >= begin + PERIOD) & (edges < end))[0]
+        inside = np.nonzero((edges >= begin + SEL_SETTLE) & (edges < end))[0]
         if len(inside) == 0:
             continue
         last = inside[-1]
@@ -153,7 +156,7 @@ def flag_mismatches(samples):
 
 
 def test_results(data):
-    """(cycles, code, done, hit) at the end of every test-mode stretch."""
+    """(cycles, code, done, hit) at the end of every test-mode stretch, its length in whole cycles."""
     time = data["time"]
     mode = logic_level(data, "test_en")
     results = []
@@ -163,7 +166,7 @@ def test_results(data):
         at = int(np.searchsorted(time, time[stop - 1] - 0.5e-9))
         bits = [logic_level(data, name)[at] for name in ("code0", "code1", "code2")]
         code = int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2])
-        cycles = (time[stop - 1] - time[start]) / PERIOD
+        cycles = int(round((time[stop] - time[start]) / PERIOD))
         results.append((cycles, code, bool(logic_level(data, "done")[at]),
                         bool(logic_level(data, "hit")[at])))
     return results

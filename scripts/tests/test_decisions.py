@@ -87,12 +87,13 @@ def test_droop_stuck_flag():
     assert decisions.wrong_flags(data, 3) == 13
 
 
-def sweep(rail_level, reverse=False, with_test=False, code=0, done=True, hit=True, segment=60e-9):
-    sweep_end = 10e-9 + 8 * segment
+def sweep(rail_level, reverse=False, with_test=False, code=0, done=True, hit=True, segment=60e-9,
+          start=10e-9):
+    sweep_end = start + 8 * segment
     cycles = int(round(sweep_end / 20e-9)) + 1 + (36 if with_test else 0)
     time = np.arange(0, cycles * 20e-9 + 20e-9, STEP)
     rail = np.full_like(time, rail_level)
-    step = np.clip(((time - 10e-9) // segment).astype(int), 0, 7)
+    step = np.clip(((time - start) // segment).astype(int), 0, 7)
     mode = (time >= sweep_end + 10e-9) & (time < time[-1] - 10e-9)
     selected = 7 - step if reverse else step
     flag = np.zeros_like(time)
@@ -117,6 +118,19 @@ def test_sweep_with_two_cycle_steps():
     assert [flagged for _, _, flagged in samples] == [False] * 4 + [True] * 4
     error, reference, _ = decisions.code_error(sweep(1.075, with_test=True, code=4, segment=40e-9))
     assert (error, reference) == (0, 4)
+
+
+def test_sweep_with_one_decision_a_code():
+    samples = decisions.sweep_flags(sweep(1.075, segment=20e-9))
+    assert [code for code, _, _ in samples] == list(range(8))
+    assert [flagged for _, _, flagged in samples] == [False] * 4 + [True] * 4
+    error, reference, _ = decisions.code_error(sweep(1.075, with_test=True, code=4, segment=20e-9))
+    assert (error, reference) == (0, 4)
+
+
+def test_sweep_skips_a_decision_too_soon_after_sel():
+    samples = decisions.sweep_flags(sweep(1.075, segment=20e-9, start=20e-9))
+    assert [code for code, _, _ in samples] == [0, 7]
 
 
 def test_sweep_catches_a_reversed_bus():
@@ -152,6 +166,20 @@ def test_code_error_short_stretch_is_not_judged():
     data["v(test_en)"] = np.where(data["time"] < 600e-9, data["v(test_en)"], 0.0)
     with pytest.raises(ValueError):
         decisions.code_error(data)
+
+
+@pytest.mark.parametrize("shortfall, judged", [(0, True), (1, False)])
+def test_code_error_stretch_of_the_needed_cycles(shortfall, judged):
+    data = sweep(1.075, with_test=True, code=4)
+    begin = 500e-9
+    end = begin + (decisions.cycles_to_done(4) - shortfall) * 20e-9
+    inside = (data["time"] >= begin) & (data["time"] < end)
+    data["v(test_en)"] = np.where(inside, data["v(vdd)"], 0.0)
+    if judged:
+        assert decisions.code_error(data)[:2] == (0, 4)
+    else:
+        with pytest.raises(ValueError):
+            decisions.code_error(data)
 
 
 def test_load_round_trip(tmp_path):
