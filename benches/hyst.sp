@@ -17,19 +17,19 @@ save v(flag) v(vdd) v(clk)
 setplot const
 alter ven7 dc = 1.2
 let s_nominal = 1.15
-let s_low = s_nominal - 0.064
-let s_high = s_nominal + 0.064
-let s_coarse = 5
-let s_fine = 6
+let s_low = s_nominal - 0.016
+let s_high = s_nominal + 0.016
+let s_coarse = 3
+let s_fine = 5
 .include benches/ctl/two_pass_search.ctl
 echo "trip point of code 7 at $&s_found V"
 alter vrail dc = $&s_found
 alter vdrv dc = $&s_found
 
-* 0.1 mv a cycle: 1.5 mv above, down to 1.5 mv below in 30 cycles, back up in 30
-alter @vstep[pwl] = [ 0 0.0015 40n 0.0015 640n -0.0015 1240n 0.0015 ]
+* 0.1 mv a cycle: 1 mv above, down to 1 mv below in 20 cycles, back up in 20
+alter @vstep[pwl] = [ 0 0.001 40n 0.001 440n -0.001 840n 0.001 ]
 if s_converged
-  tran 0.5n 1260n
+  tran 0.5n 860n
   linearize v(flag) v(vdd) v(clk)
   wrdata hyst.txt v(flag) v(vdd) v(clk)
 else

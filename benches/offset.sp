@@ -29,7 +29,7 @@ xrt12 nt11 nt12 0 rhigh w=2.6u l=7.52u
 xrt13 nt12 nt13 0 rhigh w=2.6u l=7.52u
 xrt14 nt13 t7 0 rhigh w=2.6u l=7.52u
 xcut t7 vdd cap_cmim w=9.73u l=9.73u
-xcdt t7 0 cap_cmim w=15.80u l=15.80u
+xcdt t7 0 cap_cmim w=16.11u l=16.11u
 
 * replica side, both capacitors to vss as in the replica ladder
 vrefsrc srcref 0 dc {vref}
@@ -48,7 +48,7 @@ xrr12 nr11 nr12 0 rhigh w=2.6u l=7.52u
 xrr13 nr12 nr13 0 rhigh w=2.6u l=7.52u
 xrr14 nr13 r7 0 rhigh w=2.6u l=7.52u
 xcur r7 0 cap_cmim w=9.73u l=9.73u
-xcdr r7 0 cap_cmim w=15.80u l=15.80u
+xcdr r7 0 cap_cmim w=16.11u l=16.11u
 
 * unselected gates on a tap-like node at each source level; straight on the ideal source, one
 * mismatch sample stopped with a timestep too small on that source's branch

@@ -16,12 +16,20 @@ The ladder is a divider of about 300 kOhm from vdd to vss, made of 95 identical 
 temperature and area-dependent mismatch cancel in every tap ratio. Tap c sits at the ratio
 k_c = 0.3 V / V_c, where V_c is the threshold of code c. Kit MIM capacitors from each tap to vdd
 and to vss, in the ratio k_c to 1 - k_c, make it a compensated divider, so the tap follows a rail
-edge at once instead of through the ladder's time constant. A replica ladder of the same units,
-with both ends on vref, gives the reference input the same source impedance and capacitance as
-the tap input at every code, so the latch's kickback is common mode.
+edge at once instead of through the ladder's time constant. The 51 units above t0 are cut by five
+junctions, 6 to 30 units above it, each held at its own ratio by a capacitor pair of the same kind,
+so that the charge of the long top chain does not arrive at t0 over the chain's own time constant
+of hundreds of nanoseconds. Each pair is sized for the rhigh body and wiring charge that reaches its
+node, with the wiring taken from the extracted layout: a tap's capacitor to vss is cut by it, and
+a junction carries it on extra capacitance to vdd. A tap's coupling to vdd through the mux is left
+out of the sizing, so that it moves the tap as it moves the replica. A replica ladder of the same units, with both ends on vref,
+gives the reference input the same source impedance and capacitance as the tap input at every
+code, so the latch's kickback is common mode.
 
 The tap mux passes the selected tap to the latch's ``inn`` input and the matching replica tap to
-``inp`` through sixteen transmission gates on one one-hot enable. The latch decides ``tap < ref``
+``inp`` through sixteen transmission gates on one one-hot enable. The mux output carries its own
+compensation, 28 fF from tap to vdd and 28 fF from ref to vss, so that the selected output keeps
+its ratio of a rail edge. The latch decides ``tap < ref``
 on the falling clock edge, that is, the rail below the threshold, and pulls ``outn`` low, which
 sets the capture latch. The latch's tail device is deliberately narrow (0.8/0.13 um). While the input pair
 integrates, the tail limits the current, the pair's common source settles well below vdd, and the

@@ -319,3 +319,35 @@ search, one decision a step, reads the lower edge of that band. The first landin
 counted a step as tripped when either of two decisions flagged and read its upper edge. The
 0.26 mV is the width of the band and not an error of either search, so the aim stays missed at
 this one point and no further repair is made.
+
+Review of the landed design before the macro and the trim
+---------------------------------------------------------
+
+The landed design of commit ff54ace was read against the plan's section on the drawn macro, the
+ladder trim and the CI ledger, and the cases that the project had not run were rerun on the
+extracted design. The two findings below are repaired here. The trim and the macro findings
+(T1 to T3 and T5 to T7 in that review) concern parts that are not drawn yet, and no test covers
+them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Slow, code 0: a 5 ns droop from 100 mV above the trip point to 5 mV above it flagged 2
+       of 107 decisions on the extracted core (3 of 107 on the schematic). At the decision at
+       the edge's end the taps stood 9 mV below the rail's share, referred to the rail, then 3
+       to 8 mV above it from 20 ns, relaxing over hundreds of nanoseconds.
+     - serious
+     - The top chain is cut by five junctions held at their ratios by their own MIM
+       capacitors, t0's capacitor to vss no longer counts the chain's slow charge, each tap's
+       coupling to vdd is left to move it as it moves the replica, and the mux outputs carry
+       their own compensation (design failures, taps lagged and overshot a fast droop).
+     - ``nearmiss_false_flags`` and ``nearmiss_tap_error`` rows on the extracted core at tt,
+       slow and fast, the same bench at the four crossings outside CI (Range crossings), and
+       the fault ``ladder_tap_mim``, caught by the tap-error row

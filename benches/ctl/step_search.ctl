@@ -37,9 +37,7 @@ while s_step lt s_steps
 end
 let s_end_time = 44.5n + 20n*(s_steps - 1)
 set s_step_now = 0
-* steps up to 2 ns through the quiet part of each phase. every stop sets a breakpoint, so the stops
-* stay exact
-tran 0.5n $&s_end_time 0 2n
+tran 0.5n $&s_end_time
 
 * a transient that stops converging (a decision right on the threshold) pauses short of its stop
 * and resumes no further, so every read checks the time it was taken at
