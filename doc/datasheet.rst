@@ -603,12 +603,14 @@ LVS and a capacitance-only extraction in its own configuration.
      - Size (um)
      - Arrangement
    * - ladder
-     - 349.0 x 167.3
+     - 349.0 x 177.5
      - main and replica rows head to head, chain unit i placed alternately at the free position
-       nearest each end, a dummy at each row end, MIM arrays beside each wiring channel
+       nearest each end, a dummy at each row end, MIM arrays beside each wiring channel for the
+       eight taps and the five junctions of the top chain
    * - tapmux
-     - 35.2 x 9.2
-     - eight identical slices, tap and ref on two Metal3 buses of equal length
+     - 48.4 x 9.2
+     - eight identical slices, tap and ref on two Metal3 buses of equal length, the output
+       compensation capacitors at the two ends
    * - latch
      - 50.2 x 21.6
      - second half the exact mirror of the first, pair interdigitated with dummies in one
@@ -743,22 +745,25 @@ of their runs failed.
 Extracted ladder in the core
 ----------------------------
 
-The ladder's extraction carries about 8,000 coupling capacitors between its 359 nets, and even
+The ladder's extraction carries about 8,000 coupling capacitors between its nets, and even
 with the KLU solver a core trip run on it took about 2.9 times as long as on the ladder's
-schematic (179 s against 62.6 s, the medians of 90 runs with eight side by side), which would take
-CI past its 45 minutes. ``make extracted`` therefore runs ``signoff extract signoff/ladder.toml
+schematic (179 s against 62.6 s, the medians of 90 runs with eight side by side, on the ladder
+before its junctions and with the earlier trip search), which would have taken CI past its 45
+minutes. ``make extracted`` therefore runs ``signoff extract signoff/ladder.toml
 ladder`` and then ``scripts/decouple_caps.py``, and ``signoff/ledtrip.toml`` reads the result
 through the ladder's ``extracted`` key, which signoff matches to the schematic by LVS. The script
 solves each net's DC ratio k of the rail from the resistors (vref and the replica at 0), and
-replaces each of the 5,448 couplings under 0.05 fF between the ladder's own nets (190 fF, 2.8 %
+replaces each of the 5,456 couplings under 0.05 fF between the ladder's own nets (190 fF, 2.8 %
 of its capacitance) by C k_b to vdd and C (1 - k_b) to vss at net a, and the same with k_a at net
 b. Each net keeps its capacitance, and its current when the rail moves as long as the nets follow
 their ratios. Moving them to ground instead loads the compensation: the droop latency at fast then
 read 1.61 cycles (design failures). Devices keep their order, so the mismatch draws are those of
 the full extraction.
 
-On scratch configurations that read the full extraction instead, nominal ``signoff sim`` runs
-give:
+On the present ladder, with its junctions, scratch configurations that differ from
+``signoff/ledtrip.toml`` only in reading the full extraction (``build/extracted/ladder.spice``)
+give, from nominal ``signoff sim`` runs of commit 7120508's netlists (slow on the netlists of
+commit f2cf192, whose ladder, tap mux and near-miss deck are the same):
 
 .. list-table:: Reduced against full extraction of the ladder, nominal runs
    :header-rows: 1
@@ -767,54 +772,39 @@ give:
      - Reduced
      - Full
    * - Trip points, tt, every code
-     - 1.00026 ... 1.14947 V
+     - 1.00050 ... 1.14958 V
      - the same to 0.01 mV
    * - Droop latency, fast (cycles)
-     - 1.041
-     - 1.046
-   * - Worst tap error 20 ns after a 110 mV rail step, tt / slow / fast (mV)
-     - -2.13 / -3.61 / +0.70
-     - -1.89 / -3.32 / +0.57
-   * - The same at 5 ns, tt / slow / fast (mV)
-     - -4.33 / -6.76 / -2.70
-     - -3.21 / -5.54 / +2.20
-   * - The same at 2 ns, tt / slow / fast (mV)
-     - -7.22 / -11.15 / -3.59
-     - -5.62 / -9.50 / -2.36
+     - 1.0488
+     - 1.0493
+   * - Near-miss droops, flags, tt / slow / fast
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - Near-miss droops, taps' largest error at the rail, tt / slow / fast (mV)
+     - 0.95 / 0.55 / 1.74
+     - 1.16 / 0.56 / 1.94
+   * - The same, largest difference at one decision, tt / slow / fast (mV)
+     - 0.27 / 0.32 / 0.21
+     -
 
-The step runs used a scratch deck of the ladder with the mux as load, which is not part of the
-project; each figure is the worst code's error, so the two columns may name different codes. In
-the first 5 ns after the step the reduced ladder departs from the full extraction by up to 1.7 mV,
-and by 4.9 mV at fast and 5 ns, where the worst codes have opposite signs. From 20 ns on the two
-agree within 0.3 mV. The trip rows were also run once outside CI on the fully extracted core (90 samples, a
-scratch copy of commit 4cd91e7 with the full extraction and KLU):
+The full extraction reads the taps' error after a near-miss droop up to 0.21 mV higher than the
+reduced netlist that CI runs, and at fast it leaves 0.06 mV to the 2 mV budget. At fast the taps
+stand about 1.3 mV above their share from 20 ns after the edge on, against about 0.4 mV at tt: at
+the bcs corner the MIM capacitors are smaller while the rhigh body and wiring capacitance for
+which they are sized stays, so the ratio of the charge misses by a part of the corner's change. A
+nominal trip run at tt took 135 s on the full extraction against 92 s on the reduced one, each
+with seven other runs alongside.
 
-.. list-table:: Trip error on the fully extracted core, mean +/- 3 sigma of 30 samples (mV)
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-   * - Largest over the codes
-     - +-50
-     - -17.4 to 23.6
-     - -15.9 to 21.5
-     - -23.5 to 31.3
-   * - Smallest over the codes
-     - +-50
-     - -19.3 to 16.9
-     - -17.6 to 14.7
-     - -25.8 to 24.4
-
-With the same mismatch draws, the CI run's rows on the reduced netlist agree with these within
-0.1 mV.
-
-Without mismatch the fully extracted core reads every code's trip point 0.47 mV to 0.64 mV below
-the core with every block as its schematic at tt (0.17 mV to 0.56 mV at slow, fast not run), from
-nominal runs of the trip bench on that scratch copy. The plan's budget of 2 mV for that move holds
-on these nominal runs.
+Before the junctions, on the ladder of commit ff54ace and earlier, the reduced netlist departed
+from the full extraction by up to 1.7 mV in the first 5 ns after a 110 mV rail step (a scratch
+step deck of the ladder with the mux as load, not part of the project), and by 4.9 mV at fast and
+5 ns, where the worst codes had opposite signs. The trip rows were run once outside CI on the
+fully extracted core of that ladder (90 samples, a scratch copy of commit 4cd91e7 with the full
+extraction and KLU), and the CI rows on the reduced netlist agreed with them within 0.1 mV with
+the same mismatch draws. Neither run was repeated on the present ladder. Without mismatch the
+fully extracted core of commit 4cd91e7 read every code's trip point 0.47 mV to 0.64 mV below the
+core with every block as its schematic at tt (0.17 mV to 0.56 mV at slow, fast not run), within
+the plan's budget of 2 mV for that move.
 
 Open items
 ----------

@@ -71,7 +71,7 @@ block alone at tt, slow and fast. In `signoff/ledtrip.toml` all four blocks are 
 extracted, and the top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads
 between blocks. The ladder's extraction carries about 8,000 coupling capacitors, with which a
 core trip run takes 2.9 times as long as on the schematic even with KLU. `make extracted` runs
-`signoff extract` on the ladder and then `scripts/decouple_caps.py`, which takes the 5,448
+`signoff extract` on the ladder and then `scripts/decouple_caps.py`, which takes the 5,456
 couplings under 0.05 fF (2.8 % of its capacitance) and splits each, at each end, onto vdd and vss
 by the other net's DC ratio of the rail. That keeps each net's capacitance, and its current while
 the nets follow their ratios. signoff reads the result through the ladder's `extracted` key and
@@ -80,8 +80,8 @@ runs the sparse solver, because ngspice's `.noise` refuses KLU.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| ladder | 349.0 x 167.3 um | main and replica rows head to head, chain unit i placed alternately at the free position nearest each end, a dummy at each row end, MIM arrays beside each wiring channel | worst tap error, rail-referred, from a .op (+-3 mV) | -1.99 | -1.99 | -2.02 |
-| tapmux | 35.2 x 9.2 um | eight identical slices, tap and ref on two Metal3 buses of equal length | on-resistance, worst gate (5 kOhm) | 0.35 | 3.45 | 0.28 |
+| ladder | 349.0 x 177.5 um | main and replica rows head to head, chain unit i placed alternately at the free position nearest each end, a dummy at each row end, MIM arrays beside each wiring channel for the eight taps and the five junctions of the top chain | worst tap error, rail-referred, from a .op (+-3 mV) | -1.99 | -1.99 | -2.02 |
+| tapmux | 48.4 x 9.2 um | eight identical slices, tap and ref on two Metal3 buses of equal length, the output compensation capacitors at the two ends | on-resistance, worst gate (5 kOhm) | 0.35 | 3.45 | 0.28 |
 | latch | 50.2 x 21.6 um | second half the exact mirror of the first, pair interdigitated with dummies in one N-well, tail and clock buffer on the axis, twisted side-net tracks | decision time at 2 mV, slow, 1.0 V (4.5 ns) | | 4.02 | |
 | capture | 7.2 x 7.7 um | compact | set or clear delay, the larger (0.5 ns) | 0.13 | 0.40 | 0.09 |
 
