@@ -72,8 +72,10 @@ xcf flag 0 cparasitic c=10f
 set num_threads=1
 save v(outn) v(outp)
 let half = vddc/2
-let window_low = vrefc - 0.03
-let window_high = vrefc + 0.03
+* the window spans more than six times the offset sigma each way, and 9 decisions resolve it to
+* 0.06 mv
+let window_low = vrefc - 0.015
+let window_high = vrefc + 0.015
 let lo = window_low
 let hi = window_high
 let x = lo
@@ -87,10 +89,10 @@ let below_seen = 0
 let above_seen = 0
 let threshold = 0
 
-* threshold search: bisection of the window in 10 decisions
+* threshold search: bisection of the window in 9 decisions
 * a step that leaves both outputs high is taken as the threshold itself, because the latch stays
 * undecided only within a fraction of a millivolt of it (slow corner, 0.9 V); both low is a failure.
-while step lt 10
+while step lt 9
   let x = (lo + hi)/2
   alter vtap dc = $&x
   tran 20p 32n

@@ -101,3 +101,46 @@ vdd=1.0``) the decision takes 3.35 ns at ss_res_bcs and 3.41 ns at ss_cold_high.
 decision at ss_res_bcs takes 5.75 ns, and the slow corner itself gives 6.48 ns at 0.9 V (a
 schematic run before the latch was drawn). Both stay inside the 10 ns low phase of the clock, and
 the droop latency row holds the whole circuit at 0.9 V.
+
+Near-miss droops on the extracted core
+--------------------------------------
+
+The taps' compensation hangs on the ratio of the MIM capacitors to the rhigh body and wiring
+capacitance, which the cap corner moves apart, so ``make crossings`` also runs the ``nearmiss``
+bench at the four crossings on the core as CI reads it (``benches/crossings_core.toml``, all four
+blocks extracted, the ladder's couplings under 0.05 fF split onto the rails). The figures below
+are from that run on commit f2cf192, whose ladder and tap mux are those of the present design;
+the ss_res_bcs run, repeated with ``signoff sim`` on commit 7120508, read the same 1.799 mV. The bench holds the rail itself, so the crossing's supply sets no level in it,
+and ss_cold_high and ff_hot_low read as the slow and fast corners do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_cold_high
+     - ff_hot_low
+     - ss_res_bcs
+     - ff_res_wcs
+   * - Flags of the near-miss droops
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Taps' largest error at the rail after the edge (mV)
+     - 2
+     - 0.555
+     - 1.741
+     - 1.799
+     - 0.554
+
+The bcs cap corner sets the larger errors, whatever the MOS corner. At ss_res_bcs a scratch
+configuration that reads the ladder's full extraction instead of the reduced one (nominal
+``signoff sim`` of the nearmiss bench on commit 7120508's netlists) reads 2.038 mV, over the
+plan's 2 mV budget for the taps at the three corners, with no flag. The kit's bcs corner scales its
+MIM capacitance by 0.9 and its parasitic capacitor element (``cparasitic``) by 0.9 as well, but the
+extracted netlist holds the wiring as plain capacitors, which no corner scales. The same scratch
+run with every capacitor of the extracted ladder scaled by 0.9 reads 1.786 mV. A larger MIM share
+of each node's capacitance would make the taps less sensitive to the cap corner either way; the
+present sizes were not changed for this crossing, which no row holds.

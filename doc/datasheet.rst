@@ -627,13 +627,15 @@ Longer sweeps
 -------------
 
 Sweeps longer than CI are make targets that write their runs to ``build/signoff/sweep.NAME`` and
-a table to ``build/sweeps``, with any failed run listed in its table. The tables below are from
-their runs on commit 641f51a.
+a table to ``build/sweeps``, with any failed run listed in its table. The temperature and current
+tables below are from their runs on commit 7120508, the decision table from its run on commit
+641f51a, whose latch and capture latch are those of the present design.
 
 ``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
-stays within 0.20 mV of its 27 C figure over the range.
+stays within 0.21 mV of its 27 C figure over the range, about one step of the search's 0.2 mV
+resolution.
 
-.. list-table:: Nominal trip error in mV at the rail against temperature, tt, extracted core (``make sweep-temperature``, commit 641f51a)
+.. list-table:: Nominal trip error in mV at the rail against temperature, tt, extracted core (``make sweep-temperature``, commit 7120508)
    :header-rows: 1
 
    * - Code
@@ -643,55 +645,55 @@ stays within 0.20 mV of its 27 C figure over the range.
      - 70 C
      - 110 C
    * - 0
-     - +0.35
-     - +0.35
-     - +0.26
-     - +0.26
-     - +0.26
+     - +0.50
+     - +0.50
+     - +0.50
+     - +0.50
+     - +0.30
    * - 1
-     - -2.26
+     - -2.16
+     - -2.16
      - -2.36
      - -2.36
-     - -2.35
-     - -2.45
+     - -2.36
    * - 2
-     - +0.55
-     - +0.55
-     - +0.55
-     - +0.46
+     - +0.66
+     - +0.66
+     - +0.65
+     - +0.65
      - +0.45
    * - 3
+     - -0.54
+     - -0.54
      - -0.55
      - -0.55
-     - -0.55
-     - -0.65
-     - -0.66
+     - -0.56
    * - 4
-     - -0.84
-     - -0.84
-     - -0.94
-     - -0.94
-     - -0.95
-   * - 5
-     - -0.28
-     - -0.28
-     - -0.39
-     - -0.38
-     - -0.39
-   * - 6
-     - +1.19
-     - +1.19
-     - +1.08
-     - +1.08
-     - +1.08
-   * - 7
-     - -0.42
-     - -0.42
-     - -0.53
-     - -0.53
      - -0.73
+     - -0.73
+     - -0.74
+     - -0.94
+     - -0.94
+   * - 5
+     - -0.27
+     - -0.27
+     - -0.28
+     - -0.28
+     - -0.28
+   * - 6
+     - +1.30
+     - +1.30
+     - +1.09
+     - +1.09
+     - +1.09
+   * - 7
+     - -0.41
+     - -0.41
+     - -0.42
+     - -0.42
+     - -0.62
 
-.. list-table:: Supply current at 50 MHz against supply, tt, 27 C, extracted core (``make sweep-current``, commit 641f51a)
+.. list-table:: Supply current at 50 MHz against supply, tt, 27 C, extracted core (``make sweep-current``, commit 7120508)
    :header-rows: 1
 
    * - Supply (V)
@@ -702,12 +704,12 @@ stays within 0.20 mV of its 27 C figure over the range.
      - 1.32
    * - Current (uA)
      - 10.91
-     - 12.68
-     - 14.44
-     - 15.70
-     - 17.46
+     - 12.69
+     - 14.46
+     - 15.71
+     - 17.47
 
-.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C, extracted core (``make sweep-current``, commit 641f51a)
+.. list-table:: Supply current at 1.2 V against clock rate, tt, 27 C, extracted core (``make sweep-current``, commit 7120508)
    :header-rows: 1
 
    * - Clock (MHz)
@@ -739,8 +741,7 @@ stays within 0.20 mV of its 27 C figure over the range.
 
 The temperature and current sweeps run the core as CI does, with all four blocks from their
 extracted layouts and the logic's kit cells from their schematic netlists; the decision sweep
-runs the extracted latch and capture latch. The three were run again on commit 641f51a, and none
-of their runs failed.
+runs the extracted latch and capture latch. None of their runs failed.
 
 Extracted ladder in the core
 ----------------------------

@@ -34,6 +34,13 @@ Ladder search chose a large area
    The first unit search minimised the device count and chose parallel-heavy segments of
    3064 um2. It now minimises the rhigh area at a fixed ratio sigma.
 
+Ladder operating point fell back to a transient one at slow
+   The ladder's own bench takes an operating point with every mux gate off, so the mux outputs
+   have no dc path. At the slow corner gmin and source stepping both failed and ngspice fell back
+   to a transient operating point that took 125 s of the ladder configuration's 126 s, and the
+   same again in its fault run. The configuration now shunts every node with 1 TOhm (rshunt), as
+   the core's configuration does: the run takes 3 s and the worst tap error moves by 0.0002 mV.
+
 Ladder layout
 -------------
 
@@ -373,6 +380,25 @@ Solver stops in the trip runs
    at 1.3 times the time of the default. The default bound had also read the trip points 0.1 mV to
    0.4 mV low, and at trtol 2 gear and backward Euler agree within 0.1 mV (fast sample 17). The
    trip bench runs with trtol 2.
+
+Settling decision of every search pass dropped
+   Every pass of the rail search began with a decision 3 mV above its first step, which cost one
+   cycle in five of the trip bench. It had been added when a first decision at the threshold,
+   straight after the operating point, stopped ngspice; the nudge, trtol 2 and the check of every
+   read's time now deal with such stops. Without it, the operating point is taken at the first
+   step and the first decision is that step's. In a paired run at tt (30 samples, ``signoff sim``
+   of the trip bench on the netlists of the CI run of commit 1624d61) 212 of the 240 trip points
+   read the same, 28 moved by one step of 0.2 mV (mean +0.02 mV), and the two trip rows moved by
+   0.05 mV or less, with no pass stopped. Sample 1 run alone took 55.6 s against 64.7 s.
+
+Offset search without its settling decision
+   The offset bench was tried the same way, with the counted decision first after an operating
+   point taken in the reset phase and 12 ns transients in place of 32 ns. Every one of the 30
+   samples at tt moved by one or two steps of 0.06 mV at the latch input, and the sigma read
+   2.390 mV against 2.345 mV. A latch that has just decided holds a little of that decision into
+   the next one, and the monitor always decides after a decision, so the offset bench keeps its
+   settling decision. Its window is now +-15 mV, more than six sigma, in 9 decisions on the same
+   grid of 0.06 mV, which read every sample as before.
 
 Hysteresis ramp stopped at fast
    In the first CI run with the extracted ladder (commit bb509fe) the hysteresis run at fast

@@ -1,10 +1,10 @@
 * bisection of the rail between s_low and s_high in s_steps decisions of one transient
 * an end of the window counts as confirmed once a decision has moved it
-* the first decision (15 ns) only settles, 3 mv above the first step or at the window's top. the
-* rail goes to the first step at 24.5 ns. decision k falls at 35.1 ns + 20 ns k and its flag is
-* read at 44.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns before the reset
-* phase. the search state lives in shell variables, because a vector set while the transient's
-* plot is current would vanish with that plot.
+* the operating point is taken with the rail at the first step, in the middle of the window, and
+* the transient's first decision (15.1 ns) is the first step's. decision k falls at 15.1 ns + 20 ns k
+* and its flag is read at 24.5 ns + 20 ns k, where the rail is stepped for the next one, 0.5 ns
+* before the reset phase. the search state lives in shell variables, because a vector set while
+* the transient's plot is current would vanish with that plot.
 * 1 ns into every decision the rail is nudged 0.05 mv up. a latch left balanced on the threshold
 * for 1.5 ns to 3 ns stopped ngspice with a timestep too small at node vdd in about one trip run
 * in 50, and the nudge tips it. a decision within 0.05 mv of the threshold can go either way.
@@ -15,48 +15,32 @@ set s_low_confirmed = 0
 set s_high_confirmed = 0
 let s_step_count = s_steps
 set s_step_total = "$&s_step_count"
-let s_settle = (s_low + s_high)/2 + 0.003
-if s_settle gt s_high
-  let s_settle = s_high
-end
-set s_rail_level = "$&s_settle"
+let s_first = (s_low + s_high)/2
+set s_rail_level = "$&s_first"
 alter vrail dc = $s_rail_level
 alter vdrv dc = $s_rail_level
 
 delete all
-stop when time = 24.5n
 let s_step = 0
 while s_step lt s_steps
-  let s_stop_time = 36.1n + 20n*s_step
+  let s_stop_time = 16.1n + 20n*s_step
   stop when time = $&s_stop_time
   if s_step lt s_steps - 1
-    let s_stop_time = 44.5n + 20n*s_step
+    let s_stop_time = 24.5n + 20n*s_step
     stop when time = $&s_stop_time
   end
   let s_step = s_step + 1
 end
-let s_end_time = 44.5n + 20n*(s_steps - 1)
+let s_end_time = 24.5n + 20n*(s_steps - 1)
 set s_step_now = 0
 tran 0.5n $&s_end_time
 
-* a transient that stops converging (a decision right on the threshold) pauses short of its stop
-* and resumes no further, so every read checks the time it was taken at
-let s_time_now = time[length(time) - 1]
-if s_time_now lt 23.5n
-  set s_stuck_flag = 1
-  set s_step_now = "$s_step_total"
-else
-  let s_next = ($s_low_level + $s_high_level)/2
-  set s_rail_level = "$&s_next"
-  alter vrail dc = $s_rail_level
-  alter vdrv dc = $s_rail_level
-  resume
-end
-
-* one bisection step a stop
+* one bisection step a stop. a transient that stops converging (a decision right on the
+* threshold) pauses short of its stop and resumes no further, so every read checks the time it
+* was taken at
 while $s_step_now lt $s_step_total
   let s_time_now = time[length(time) - 1]
-  let s_time_due = 35.6n + 20n*$s_step_now
+  let s_time_due = 15.6n + 20n*$s_step_now
   if s_time_now lt s_time_due
     set s_stuck_flag = 1
     break
@@ -66,7 +50,7 @@ while $s_step_now lt $s_step_total
   alter vdrv dc = $&s_next
   resume
   let s_time_now = time[length(time) - 1]
-  let s_time_due = 43.5n + 20n*$s_step_now
+  let s_time_due = 23.5n + 20n*$s_step_now
   if s_time_now lt s_time_due
     set s_stuck_flag = 1
     break
