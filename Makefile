@@ -19,9 +19,12 @@ $(LOGIC_BUILD)/ledtrip_ctrl.sp: $(LOGIC_BUILD)/ledtrip_ctrl.json scripts/netlist
 # each drawn block from its klayout.db script
 layout: $(BLOCKS:%=$(GDS_BUILD)/%.gds)
 
+# the kit's PyCell library writes its preprocessed modules under a fixed name in the temporary
+# folder and deletes them, so each layout run gets a folder of its own: two runs side by side (the
+# builds of two planted faults) took each other's file away
 $(GDS_BUILD)/%.gds: layout/%.py
 	mkdir -p $(GDS_BUILD)
-	$(PYTHON_EXE) $< -o $@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) $< -o $@; status=$$?; rm -rf $$scratch; exit $$status
 
 $(GDS_BUILD)/ladder.gds: scripts/ladder_units.py
 

@@ -68,6 +68,11 @@ xdut inp inn clk outp outn vdd 0 latch
 xcap outn outp flag vdd 0 capture
 xcf flag 0 cparasitic c=10f
 
+* gear's truncation-error bound at 2, as in the trip bench, with the step capped at 0.5 ns. at tt
+* the 30 samples read within 0.06 mV rms of a 10 ps step cap (0.035 mV rms for the 20 ps cap this
+* bench had), and each run takes about 40 % of the time
+.option trtol=2
+
 .control
 set num_threads=1
 save v(outn) v(outp)
@@ -95,7 +100,7 @@ let threshold = 0
 while step lt 9
   let x = (lo + hi)/2
   alter vtap dc = $&x
-  tran 20p 32n
+  tran 20p 32n 0 0.5n
   meas tran vnend find v(outn) at=31.5n > /dev/null
   meas tran vpend find v(outp) at=31.5n > /dev/null
   let vn = vnend
@@ -132,7 +137,7 @@ while (ok = 1) & (end_step lt 2)
   if check
     let x = window_low + (window_high - window_low)*end_step
     alter vtap dc = $&x
-    tran 20p 32n
+    tran 20p 32n 0 0.5n
     meas tran vnend find v(outn) at=31.5n > /dev/null
     meas tran vpend find v(outp) at=31.5n > /dev/null
     let vn = vnend

@@ -20,9 +20,9 @@ alter @vsel2[pwl] = [ 0 0 105n 0 105.1n 1.2 190n 1.2 190.1n 0 ]
 * levels below code 0, between codes 1 and 2, 3 and 4, 5 and 6, and above code 7.
 * each test stretch lasts as long as a trip one code later than the nominal one needs, and the
 * level above code 7 as long as the sequence through code 7.
-* between 3 and 4 the run goes on with an exit, a mid-sequence exit in code 1's dwell and a second
-* entry, and sel 1 gives the opposite flag to the result, so each exit shows whether the mux
-* followed sel again.
+* between 1 and 2, where a sequence is shortest but below code 0, the run goes on with an exit, a
+* mid-sequence exit in code 1's dwell and a second entry, and sel 1 gives the opposite flag to the
+* result, so each exit shows whether the mux followed sel again.
 let s_index = 0
 while s_index lt 5
   let s_level = 1 + 0.15/7*(2*s_index - 0.5)
@@ -33,12 +33,12 @@ while s_index lt 5
     tran 0.5n 392n
   end
   if s_index eq 1
-    alter @vtest[pwl] = [ 0 0 190n 0 190.1n 1.2 550n 1.2 550.1n 0 ]
-    tran 0.5n 552n
+    alter @vtest[pwl] = [ 0 0 190n 0 190.1n 1.2 550n 1.2 550.1n 0 590n 0 590.1n 1.2 710n 1.2 710.1n 0 750n 0 750.1n 1.2 1110n 1.2 1110.1n 0 ]
+    tran 0.5n 1156n
   end
   if s_index eq 2
-    alter @vtest[pwl] = [ 0 0 190n 0 190.1n 1.2 710n 1.2 710.1n 0 750n 0 750.1n 1.2 870n 1.2 870.1n 0 910n 0 910.1n 1.2 1430n 1.2 1430.1n 0 ]
-    tran 0.5n 1476n
+    alter @vtest[pwl] = [ 0 0 190n 0 190.1n 1.2 710n 1.2 710.1n 0 ]
+    tran 0.5n 712n
   end
   if s_index eq 3
     alter @vtest[pwl] = [ 0 0 190n 0 190.1n 1.2 870n 1.2 870.1n 0 ]

@@ -351,3 +351,16 @@ them yet.
      - ``nearmiss_false_flags`` and ``nearmiss_tap_error`` rows on the extracted core at tt,
        slow and fast, the same bench at the four crossings outside CI (Range crossings), and
        the fault ``ladder_tap_mim``, caught by the tap-error row
+   * - T4
+     - CI took 14,240 CPU-seconds and 33.4 minutes on a clean clone of ff54ace on 8 cores,
+       about two hours on a machine of 2 cores, and the near-miss rows and their fault add to it.
+     - serious
+     - A ledger of 45 minutes on 8 cores and 12,000 CPU-seconds. The trip search resolves 0.2 mV,
+       codes 1 to 7 search +-1.6 mV about the code below scaled by the tap ratios with both ends
+       confirmed, and no search pass spends a decision on settling; the testmode and supply
+       sweeps take one decision a code; the latency search is narrower and each phase stops at
+       the flag; the offset search is narrower and runs under gear's truncation bound instead of
+       a 20 ps step cap; the ladder's operating point has a dc path on the mux outputs.
+     - minutes and CPU-seconds of the clean-clone CI run in the README, with each bench's runs,
+       cycles and seconds a cycle, and the paired runs of each changed search in the design
+       failures and the README

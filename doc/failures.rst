@@ -293,9 +293,12 @@ Larger step caps
    transistors. In the level between codes 3 and 4 a 1 ns cap saved 3 % of the iterations, and a
    2 ns cap stopped the run with "timestep too small" at node vdd on a gated clock edge, so the
    testmode bench keeps its cap. The latency phases now cap the step at 1 ns, which saved 16 % of that bench's
-   iterations at tt and moved its worst latency by 0.001 cycles. The offset bench keeps its
-   20 ps cap: at 50 ps the thresholds of 8 of the 30 mismatch samples at tt moved by one to three
-   search steps (up to 0.18 mV), and at 100 ps one sample's moved by three.
+   iterations at tt and moved its worst latency by 0.001 cycles. In the offset bench a plain
+   cap of 50 ps moved the thresholds of 8 of the 30 mismatch samples at tt by one to three search
+   steps (up to 0.18 mV), and 100 ps moved one sample's by three. Against a 10 ps cap the 20 ps
+   cap read 26 of the 30 samples alike and all within 0.035 mV rms, and gear's truncation bound at
+   2 with a 0.5 ns cap within 0.06 mV rms (sigma 2.348 mV, against 2.356 mV with the 10 ps cap
+   and 2.345 mV with 20 ps) in 40 % of the time. The offset bench now runs that way.
 
 Testmode bench over 40 minutes a corner
    With nine rail levels, three-cycle sweep steps and 36 test cycles at every level, the
@@ -304,7 +307,9 @@ Testmode bench over 40 minutes a corner
    when a trip one code after the nominal one would have finished. That was 266 cycles with two
    cycles a sweep step, about 13 minutes a corner in CI. The sweep now takes one decision a code,
    with sel moved on the rising clock edge 10 ns before it, and the stretches end at the cycle
-   that such a trip needs, which leaves 208 cycles. A stretch long enough for the reference code
+   that such a trip needs, which left 208 cycles. The exit, the mid-sequence exit and the second
+   entry then moved from the level between codes 3 and 4 to the level between codes 1 and 2,
+   whose sequence is shorter, which leaves 200. A stretch long enough for the reference code
    must have finished, or the run fails.
 
 Hysteresis read as a missing unit prefix
@@ -390,6 +395,16 @@ Settling decision of every search pass dropped
    of the trip bench on the netlists of the CI run of commit 1624d61) 212 of the 240 trip points
    read the same, 28 moved by one step of 0.2 mV (mean +0.02 mV), and the two trip rows moved by
    0.05 mV or less, with no pass stopped. Sample 1 run alone took 55.6 s against 64.7 s.
+
+Nudge of the drivers' supply stopped a trip run
+   In the CI run of commit c476664, fast sample 19 stopped with a timestep too small at node vdd
+   0.24 ns after the nudge of code 6's last decision, and signoff took the run as failed; the
+   bench's own repeat of the pass 0.37 mV up had read the code. The nudge stepped the drivers'
+   supply (vdrv) with the rail, and so the clock buffers' supply, 1.2 ns into the latch's
+   regeneration. Run alone from its signoff deck, the sample stops the same way, and runs through
+   with the nudge on the rail alone or with no nudge. The search now nudges the rail alone. All
+   90 samples then ran through (``signoff sim`` of the trip bench at the three corners), and 713
+   of their 720 trip points read as in that CI run, 7 one step of 0.2 mV apart.
 
 Offset search without its settling decision
    The offset bench was tried the same way, with the counted decision first after an operating

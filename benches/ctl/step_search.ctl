@@ -7,7 +7,9 @@
 * the transient's plot is current would vanish with that plot.
 * 1 ns into every decision the rail is nudged 0.05 mv up. a latch left balanced on the threshold
 * for 1.5 ns to 3 ns stopped ngspice with a timestep too small at node vdd in about one trip run
-* in 50, and the nudge tips it. a decision within 0.05 mv of the threshold can go either way.
+* in 50, and the nudge tips it. a decision within 0.05 mv of the threshold can go either way. the
+* drivers' supply is not nudged: its step, 0.2 ns into the latch's regeneration, stopped one run
+* the same way.
 set s_low_level = "$&s_low"
 set s_high_level = "$&s_high"
 set s_stuck_flag = 0
@@ -47,7 +49,6 @@ while $s_step_now lt $s_step_total
   end
   let s_next = $s_rail_level + 0.00005
   alter vrail dc = $&s_next
-  alter vdrv dc = $&s_next
   resume
   let s_time_now = time[length(time) - 1]
   let s_time_due = 23.5n + 20n*$s_step_now
