@@ -203,7 +203,7 @@ Timing
      - ns
    * - Latch decision, 2 mV overdrive, 1.0 V supply, clk pin to output at half the supply
      -
-     - 3.96
+     - 3.95
      -
      - ns
    * - Capture delay, latch output to flag, the slower of set and clear
@@ -212,9 +212,9 @@ Timing
      - 0.09
      - ns
    * - Droop latency, worst clock phase
-     - 1.07
-     - 1.11
-     - 1.04
+     - 1.09
+     - 1.13
+     - 1.05
      - cycles
 
 The latch decides on the falling edge of clk and resets while clk is high, so a decision has
@@ -234,7 +234,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run`` inside ``bash .ci/run`` on a clean clone of commit
-641f51a with an empty HOME, beside the shared specification folder, unless its row names another
+a475a08 with an empty HOME, beside the shared specification folder, unless its row names another
 run. The source column says what was simulated:
 
 - extracted core: the core with all four blocks from their extracted layouts, the ladder's
@@ -247,7 +247,8 @@ run. The source column says what was simulated:
 - routed: the logic after the kit's OpenROAD flow, timed at its slow and fast Liberty corners.
 
 Trip errors are mean +/- 3 sigma of 30 fixed-seed mismatch samples at each corner, given as the
-lower and upper ends.
+lower and upper ends. Each code's trip point is found by a bisection of the rail, one decision a
+step inside one transient, to 0.2 mV.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -261,32 +262,32 @@ lower and upper ends.
      - Source
    * - Trip error, largest over the codes (mV)
      - +-50
-     - -17.4 to 23.6
-     - -15.9 to 21.5
-     - -23.5 to 31.3
+     - -20.8 to 26.8
+     - -18.5 to 23.5
+     - -27.3 to 35.1
      - extracted core
    * - Trip error, smallest over the codes (mV)
      - +-50
-     - -19.2 to 16.9
-     - -17.6 to 14.7
-     - -25.8 to 24.4
+     - -23.5 to 20.8
+     - -21.4 to 18.0
+     - -29.9 to 28.4
      - extracted core
    * - Droop latency, worst clock phase (cycles)
      - <= 2
-     - 1.07
-     - 1.11
-     - 1.04
+     - 1.09
+     - 1.13
+     - 1.05
      - extracted core
    * - Latch decision time, 2 mV, 1.0 V (ns)
      - <= 5
      -
-     - 3.96
+     - 3.95
      -
      - extracted latch and capture
    * - Trip hysteresis (mV)
      - <= 4
-     - 0.052
      - 0.048
+     - 0.148
      - 0.048
      - extracted core
    * - Average supply current, 50 MHz (uA)
@@ -303,9 +304,9 @@ lower and upper ends.
      - extracted core
    * - Model against transistors on the trip point, worst code (mV)
      - <= 10
-     - 0.175
-     - 0.515
-     - 0.132
+     - 0.146
+     - 0.445
+     - 0.316
      - model
    * - Droop and recovery, code 0 (wrong flags)
      - 0
@@ -351,7 +352,7 @@ lower and upper ends.
      - routed
    * - Latch input offset sigma, 30 samples (mV, stretch)
      - <= 2.5
-     - 2.47
+     - 2.35
      -
      -
      - extracted latch and mux
@@ -368,9 +369,9 @@ lower and upper ends.
      - Source
    * - Kick residual after 60 cycles, code 7, rail-referred (mV)
      - <= 0.6
-     - 0.118
-     - 0.108
-     - 0.082
+     - 0.111
+     - 0.098
+     - 0.077
      - extracted core
    * - Nominal latch offset through the mux (mV)
      - +-0.5
@@ -381,14 +382,14 @@ lower and upper ends.
    * - Mux on-resistance, latch as load (kOhm)
      - <= 5
      - 0.37
-     - 3.29
+     - 3.27
      - 0.29
      - extracted core
    * - Mux leakage into the tap pin (nA)
      - <= 1
-     - 0.069
-     - 0.098
-     - 0.343
+     - 0.089
+     - 0.108
+     - 0.368
      - extracted core
    * - Narrow tail against an 8 um tail, offset sensitivity ratio
      - <= 0.9
@@ -405,7 +406,7 @@ lower and upper ends.
    * - Model trip point against the nominal thresholds, worst code (mV)
      - +-10
      - -2.33
-     - -1.90
+     - -1.95
      - -2.68
      - model
    * - Tap noise over 4kTR, code 7
@@ -414,16 +415,28 @@ lower and upper ends.
      - 1.002
      - 1.005
      - extracted core
+   * - Near-miss droops, codes 0 and 7, flags
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - Taps' error at the rail after a near-miss droop edge (mV)
+     - <= 2
+     - 0.95
+     - 0.55
+     - 1.74
+     - extracted core
    * - Ladder tap error alone, at the operating point (mV)
      - +-3
-     - -1.99
-     - -1.99
-     - -2.02
+     - -1.96
+     - -1.97
+     - -2.01
      - extracted ladder
    * - Mux on-resistance alone (kOhm)
      - <= 5
      - 0.35
-     - 3.45
+     - 3.44
      - 0.28
      - extracted mux
    * - Latch decision time alone, 2 mV, 1.0 V (ns)
@@ -439,13 +452,17 @@ lower and upper ends.
      - 0.09
      - extracted capture
 
-The last four rows come from the blocks' own configurations in the same CI run. Without
-mismatch the trip error lies between -2.36 mV and +1.08 mV at tt and between -2.26 mV and +1.29 mV
-at slow on the extracted core (nominal runs of the trip bench, ``signoff sim signoff/ledtrip.toml
-trip --corner tt --samples 0`` and the same at slow, on the netlists of commit 641f51a), close to
-the ladder's unit grid. The planted faults (a unit left out of the
+The last four rows come from the blocks' own configurations in the same CI run. The near-miss
+rows run 5 ns droops from 100 mV above to 5 mV above the trip point of codes 0 and 7, their ends
+at -4, -2, -1, -0.5, 0 and +0.5 ns from a decision instant, and read the selected tap minus its
+replica against the tap's ratio of the rail over the four decisions after each edge, referred
+to the rail. Without mismatch the trip error lies between -2.36 mV and +1.09 mV at tt and between
+-2.36 mV and +1.31 mV at slow on the extracted core (nominal runs of the trip bench, ``signoff sim
+signoff/ledtrip.toml trip --corner tt --samples 0`` and the same at slow, on the netlists of
+commit a475a08), close to the ladder's unit grid. The planted faults (a unit left out of the
 ladder's bottom chain, the capture latch's set and reset swapped, the code captured one dwell
-late, a missing via on a ladder tap) were each caught in the same CI run.
+late, a missing via on a ladder tap, tap 3's capacitor to vdd left out) were each caught in the
+same CI run.
 
 Noise
 -----
@@ -473,22 +490,22 @@ capacitors) over the same band. Both are referred to the rail by the tap ratio.
      - 0.42
      - 1185
      - 1415
-     - 548
-     - 1518
+     - 533
+     - 1512
      - 1.004
    * - slow
      - 1.57
      - 318
      - 1076
-     - 599
-     - 1231
+     - 576
+     - 1220
      - 1.002
    * - fast
      - 0.29
      - 1740
      - 1737
-     - 651
-     - 1854
+     - 633
+     - 1848
      - 1.005
 
 The figures come from the noise bench in the CI run named under Characteristics, on the extracted
@@ -522,7 +539,7 @@ from a threshold search of the latch behind the real mux from networks equal to 
 tau from the decision times at 2 mV and 20 mV, t_0 from the time at 100 mV (where the model's
 clamp is placed, with G from the log law through the 2 mV point), and t_cap from the capture
 bench. h is held at 0, because a latch-only run could not set the previous decision cleanly. The
-hysteresis row (at most 0.052 mV at the rail) bounds what that leaves out. The bench then sweeps
+hysteresis row (at most 0.148 mV at the rail) bounds what that leaves out. The bench then sweeps
 the rail in Icarus at 0.01 mV a decision across every threshold and compares the model's trip
 points with a nominal trip search on transistors.
 
@@ -537,7 +554,7 @@ points with a nominal trip search on transistors.
      - tau (ns)
      - t_cap (ns)
    * - tt
-     - 0.299767 ... 0.260866
+     - 0.299767 ... 0.260865
      - +0.102
      - 6.20
      - 1.200
@@ -545,13 +562,13 @@ points with a nominal trip search on transistors.
      - 0.116
    * - slow
      - 0.299765 ... 0.260864
-     - -0.039
-     - 4.67
-     - 4.571
-     - 0.566
+     - -0.023
+     - 4.71
+     - 4.566
+     - 0.565
      - 0.348
    * - fast
-     - 0.299777 ... 0.260876
+     - 0.299777 ... 0.260875
      - +0.195
      - 6.53
      - 0.850
@@ -559,7 +576,7 @@ points with a nominal trip search on transistors.
      - 0.082
 
 The slow corner runs at 0.9 V, so its timing parameters are longer than the decision row's at
-1.0 V. The model's trip points lie within 0.175 mV, 0.515 mV and 0.132 mV of the transistors' at
+1.0 V. The model's trip points lie within 0.146 mV, 0.445 mV and 0.316 mV of the transistors' at
 tt, slow and fast, and within 2.7 mV of the nominal thresholds.
 
 The logic bench runs ``rtl/ledtrip_ctrl.sv`` and its synthesised netlist around the model with
@@ -628,8 +645,8 @@ Longer sweeps
 
 Sweeps longer than CI are make targets that write their runs to ``build/signoff/sweep.NAME`` and
 a table to ``build/sweeps``, with any failed run listed in its table. The temperature and current
-tables below are from their runs on commit 7120508, the decision table from its run on commit
-641f51a, whose latch and capture latch are those of the present design.
+tables below are from their runs on commit 7120508, whose search still spent a decision on
+settling, and the decision table from its run on commit a475a08.
 
 ``make sweep-temperature`` runs the nominal trip search at tt from -20 C to 110 C. Every code
 stays within 0.21 mV of its 27 C figure over the range, about one step of the search's 0.2 mV
@@ -721,7 +738,7 @@ resolution.
      - 9.87
      - 15.71
 
-.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction, extracted latch and capture (``make sweep-decision``, commit 641f51a)
+.. list-table:: Decision time against overdrive, slow, 1.0 V, worse direction, extracted latch and capture (``make sweep-decision``, commit a475a08)
    :header-rows: 1
 
    * - Overdrive (mV)
@@ -763,8 +780,8 @@ the full extraction.
 
 On the present ladder, with its junctions, scratch configurations that differ from
 ``signoff/ledtrip.toml`` only in reading the full extraction (``build/extracted/ladder.spice``)
-give, from nominal ``signoff sim`` runs of commit 7120508's netlists (slow on the netlists of
-commit f2cf192, whose ladder, tap mux and near-miss deck are the same):
+give, from nominal ``signoff sim`` runs of commit 7120508's netlists (the near-miss pair at slow
+on commit a475a08, whose ladder and tap mux are the same):
 
 .. list-table:: Reduced against full extraction of the ladder, nominal runs
    :header-rows: 1
@@ -791,8 +808,10 @@ commit f2cf192, whose ladder, tap mux and near-miss deck are the same):
 The full extraction reads the taps' error after a near-miss droop up to 0.21 mV higher than the
 reduced netlist that CI runs, and at fast it leaves 0.06 mV to the 2 mV budget. At fast the taps
 stand about 1.3 mV above their share from 20 ns after the edge on, against about 0.4 mV at tt: at
-the bcs corner the MIM capacitors are smaller while the rhigh body and wiring capacitance for
-which they are sized stays, so the ratio of the charge misses by a part of the corner's change. A
+the bcs corner the MIM capacitors are 10 % smaller while the rhigh body and wiring capacitance for
+which they are sized stays, so the ratio of the charge misses by a part of the corner's change.
+The kit's bcs corner also scales its parasitic capacitor element by 0.9, but the extraction
+holds the wiring as plain capacitors, which no corner scales (Range crossings). A
 nominal trip run at tt took 135 s on the full extraction against 92 s on the reduced one, each
 with seven other runs alongside.
 
@@ -810,5 +829,11 @@ the plan's budget of 2 mV for that move.
 Open items
 ----------
 
-None: ``signoff/pending`` is empty, and every row of the specification is met at every corner it
-names in the CI run named under Characteristics.
+None of the specification: ``signoff/pending`` is empty, and every row of the specification is
+met at every corner it names in the CI run named under Characteristics.
+
+Outside the rows, the taps' error after a near-miss droop reads 2.04 mV at the crossing of ss MOS
+with bcs passives on the fully extracted ladder, over the plan's 2 mV for the taps, with no
+flag, and 1.80 mV on the reduced netlist (Range crossings). A larger MIM share of each
+compensated node would lower the taps' sensitivity to the cap corner; the sizes were not changed
+for a crossing that no row holds.

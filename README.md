@@ -70,7 +70,8 @@ signoff runs the kit's DRC deck, LVS and a capacitance-only extraction and holds
 block alone at tt, slow and fast. In `signoff/ledtrip.toml` all four blocks are simulated as
 extracted, and the top levels (`ledtrip_core`, `ledtrip`) keep their estimated wire loads
 between blocks. The ladder's extraction carries about 8,000 coupling capacitors, with which a
-core trip run takes 2.9 times as long as on the schematic even with KLU. `make extracted` runs
+core trip run took 2.9 times as long as on the schematic even with KLU, before the ladder had its
+junctions. `make extracted` runs
 `signoff extract` on the ladder and then `scripts/decouple_caps.py`, which takes the 5,456
 couplings under 0.05 fF (2.8 % of its capacitance) and splits each, at each end, onto vdd and vss
 by the other net's DC ratio of the rail. That keeps each net's capacitance, and its current while
@@ -80,8 +81,8 @@ runs the sparse solver, because ngspice's `.noise` refuses KLU.
 
 | block | size | arrangement | own row, extracted | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| ladder | 349.0 x 177.5 um | main and replica rows head to head, chain unit i placed alternately at the free position nearest each end, a dummy at each row end, MIM arrays beside each wiring channel for the eight taps and the five junctions of the top chain | worst tap error, rail-referred, from a .op (+-3 mV) | -1.99 | -1.99 | -2.02 |
-| tapmux | 48.4 x 9.2 um | eight identical slices, tap and ref on two Metal3 buses of equal length, the output compensation capacitors at the two ends | on-resistance, worst gate (5 kOhm) | 0.35 | 3.45 | 0.28 |
+| ladder | 349.0 x 177.5 um | main and replica rows head to head, chain unit i placed alternately at the free position nearest each end, a dummy at each row end, MIM arrays beside each wiring channel for the eight taps and the five junctions of the top chain | worst tap error, rail-referred, from a .op (+-3 mV) | -1.96 | -1.97 | -2.01 |
+| tapmux | 48.4 x 9.2 um | eight identical slices, tap and ref on two Metal3 buses of equal length, the output compensation capacitors at the two ends | on-resistance, worst gate (5 kOhm) | 0.35 | 3.44 | 0.28 |
 | latch | 50.2 x 21.6 um | second half the exact mirror of the first, pair interdigitated with dummies in one N-well, tail and clock buffer on the axis, twisted side-net tracks | decision time at 2 mV, slow, 1.0 V (4.5 ns) | | 4.02 | |
 | capture | 7.2 x 7.7 um | compact | set or clear delay, the larger (0.5 ns) | 0.13 | 0.40 | 0.09 |
 
@@ -98,7 +99,7 @@ smallest LU.b margin is 15.0 um (tapmux) and the smallest spacing margin 0.03 um
 ## Results
 
 Every figure below comes from `signoff run` inside `bash .ci/run` on a clean clone of commit
-641f51a with an empty HOME, beside the shared specification folder so that signoff also compared
+a475a08 with an empty HOME, beside the shared specification folder so that signoff also compared
 the locked limits, unless its row names another run. Each configuration ended SIGNOFF PASS in
 that run. The core benches run all four blocks from their extracted layouts (the ladder as the
 Layout section says), and the whole-circuit benches run the logic's kit cells from their SPICE
@@ -110,14 +111,14 @@ as input search or hold the rail themselves.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| trip error, largest over the codes | +-50 mV | -17.4 to 23.6 | -15.9 to 21.5 | -23.5 to 31.3 | met |
-| trip error, smallest over the codes | +-50 mV | -19.2 to 16.9 | -17.6 to 14.7 | -25.8 to 24.4 | met |
-| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.07 | 1.11 | 1.04 | met |
-| latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.96 | | met |
-| trip hysteresis | <= 4 mV | 0.052 | 0.048 | 0.048 | met |
+| trip error, largest over the codes | +-50 mV | -20.8 to 26.8 | -18.5 to 23.5 | -27.3 to 35.1 | met |
+| trip error, smallest over the codes | +-50 mV | -23.5 to 20.8 | -21.4 to 18.0 | -29.9 to 28.4 | met |
+| droop latency, worst clock phase, whole circuit | <= 2 cycles | 1.09 | 1.13 | 1.05 | met |
+| latch decision time, 2 mV, 1.0 V supply | <= 5 ns | | 3.95 | | met |
+| trip hysteresis | <= 4 mV | 0.048 | 0.148 | 0.048 | met |
 | average supply current, 50 MHz | <= 20 uA | 15.7 | | | met |
 | test-mode code against direct sweep | <= 1 code | 0 | 0 | 0 | met |
-| model against transistors on the trip point | <= 10 mV | 0.175 | 0.515 | 0.132 | met |
+| model against transistors on the trip point | <= 10 mV | 0.146 | 0.445 | 0.316 | met |
 | droop and recovery, whole circuit | 0 wrong flags | 0 | | | met |
 | all eight codes at the corner's supply | 0 wrong flags | 0 | 0 | 0 | met |
 | logic bench around the model (250 cases) | 0 failures | 0 | | | met |
@@ -125,79 +126,120 @@ as input search or hold the rail themselves.
 | setup slack after the OpenROAD flow, slow and fast Liberty | >= 0 ns | 3.89, 4.20 | | | met |
 | hold slack after the OpenROAD flow, slow and fast Liberty | >= 0 ns | 0.39, 0.10 | | | met |
 | detailed routing violations | 0 | 0 | | | met |
-| latch input offset sigma (stretch), 30 samples | <= 2.5 mV | 2.47 | | | met |
-| kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.118 | 0.108 | 0.082 | met |
+| latch input offset sigma (stretch), 30 samples | <= 2.5 mV | 2.35 | | | met |
+| kick residual after 60 cycles, code 7 (own row) | <= 0.6 mV | 0.111 | 0.098 | 0.077 | met |
 | nominal latch offset through the mux (own row) | +-0.5 mV | -0.09 | 0.03 | -0.21 | met |
-| mux on-resistance, latch as load (own row) | <= 5 kOhm | 0.37 | 3.29 | 0.29 | met |
-| mux leakage into the tap pin (own row) | <= 1 nA | 0.069 | 0.098 | 0.343 | met |
+| mux on-resistance, latch as load (own row) | <= 5 kOhm | 0.37 | 3.27 | 0.29 | met |
+| mux leakage into the tap pin (own row) | <= 1 nA | 0.089 | 0.108 | 0.368 | met |
 | narrow-tail s3 or s5 over an 8 um tail, the larger (own row) | <= 0.9 | 0.70 | 0.70 | 0.74 | met |
 | direct-sweep flags against nominal thresholds (own row) | 0 flags | 0 | 0 | 0 | met |
-| model trip point against the nominal thresholds (own row) | +-10 mV | -2.33 | -1.90 | -2.68 | met |
+| model trip point against the nominal thresholds (own row) | +-10 mV | -2.33 | -1.95 | -2.68 | met |
 | tap noise over 4kTR, code 7 (own row) | 0.9 to 1.1 | 1.004 | 1.002 | 1.005 | met |
+| near-miss droops, codes 0 and 7, six clock phases (own row) | 0 flags | 0 | 0 | 0 | met |
+| taps' error at the rail after a near-miss droop edge (own row) | <= 2 mV | 0.95 | 0.55 | 1.74 | met |
 
 The rows of the four drawn blocks are in the Layout section. Every planted fault was caught in
 that run: a unit left out of the ladder's bottom chain (the ladder's tap error, and the model's
 trip point against the thresholds), the capture latch's set and reset swapped (all eight codes at
-the corner's supply), the code captured one dwell late (the logic bench), and a missing via on a
-ladder tap (the ladder's LVS). Without mismatch the trip error lies between -2.36 mV and
-+1.08 mV at tt and between -2.26 mV and +1.29 mV at slow on the extracted core (nominal runs,
-`signoff sim signoff/ledtrip.toml trip --corner tt --samples 0`, and the same at slow, on the
-netlists of commit 641f51a), close to the ladder's unit grid. Latch noise referred to the rail is
-an estimate from `.noise` of 1.5 mV rms at tt, 1.2 mV at slow and 1.9 mV at fast (noise bench),
-given in the datasheet.
+the corner's supply), the code captured one dwell late (the logic bench), a missing via on a
+ladder tap (the ladder's LVS), and tap 3's capacitor to vdd left out of the ladder's netlist and
+layout (the taps' error after a near-miss droop, 8.7, 8.2 and 9.2 mV at tt, slow and fast).
+Without mismatch the trip error lies between -2.36 mV and +1.09 mV at tt and between -2.36 mV and
++1.31 mV at slow on the extracted core (nominal runs, `signoff sim signoff/ledtrip.toml trip
+--corner tt --samples 0`, and the same at slow, on the netlists of commit a475a08), close to the
+ladder's unit grid. Latch noise referred to the rail is an estimate from `.noise` of 1.5 mV rms at tt, 1.2 mV
+at slow and 1.8 mV at fast (noise bench), given in the datasheet.
 
-Nothing of the specification is open, and `signoff/pending` is empty. The reduced ladder netlist
-was compared with the full extraction on scratch configurations that differ only in reading
-`build/extracted/ladder.spice` (nominal `signoff sim` runs): the trip points at tt agree at every
-code, and the droop latency at fast reads 1.041 cycles against 1.046. A scratch deck of the ladder
-with the mux as load, which is not part of the project, stepped the rail by 110 mV: from 20 ns on
-the taps' worst error agrees within 0.3 mV at tt, slow and fast, but in the first 5 ns it differs
-by up to 1.7 mV, and at fast 5 ns after the step the reduced ladder's worst tap reads -2.7 mV
-where the full extraction's reads +2.2 mV. The droop latency, which reads the first decisions
-after a rail edge, agreed within 0.005 cycles. The trip rows were also run once outside CI on the
-fully extracted core (90 samples, a scratch copy of commit 4cd91e7 with the full extraction and
-KLU): largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to 31.3 mV, smallest -19.3 to 16.9, -17.6 to
-14.7 and -25.8 to 24.4 mV at tt, slow and fast. The reduction keeps the device order and so the
-mismatch draws, and the CI rows above agree with these within 0.1 mV.
+Nothing of the specification is open, and `signoff/pending` is empty.
 
-The plan allows the trip error mean to move by at most 2 mV from the schematic to the extracted
-layout. Against the first landing's all-schematic mismatch runs, the means of earlier CI runs with
-the other three blocks extracted moved by +2.7 mV and +2.8 mV at tt, but those runs drew
-different mismatch, because extraction changes the netlist's device order. Without mismatch the fully extracted scratch copy
-reads every code 0.47 mV to 0.64 mV below the all-schematic core at tt and 0.17 mV to 0.56 mV below
-it at slow (nominal trip runs; fast was not run), within the budget.
+The near-miss rows answer a droop that ends 5 mV above the trip point: on the ladder of commit
+ff54ace the same droops flagged at tt and slow, with the taps 5.4 mV (tt) and 9.1 mV (slow) off
+at the rail, because the top chain's charge reached t0 over hundreds of nanoseconds and the
+replica moved with the rail (design failures). The ladder now holds five junctions of its top
+chain with their own capacitors, and the mux outputs carry their own compensation. On the fully
+extracted ladder, on scratch configurations that differ only in reading
+`build/extracted/ladder.spice`, the near-miss bench reads 1.16, 0.56 and 1.94 mV at tt, slow and
+fast, with no flag, against 0.95, 0.55 and 1.74 mV on the reduced netlist that CI runs; the
+trip points at tt agree at every code and the droop latency at fast reads 1.0493 cycles against
+1.0488 (datasheet, Extracted ladder in the core). At the crossing of ss MOS with bcs passives,
+outside CI, the full extraction reads 2.04 mV, over the plan's 2 mV for the taps, with no flag
+(Range crossings).
+
+Figures that moved since the CI run of commit 641f51a, which the README gave before: the trip
+rows (largest -17.4 to 23.6, -15.9 to 21.5 and -23.5 to 31.3 mV; smallest -19.2 to 16.9, -17.6 to
+14.7 and -25.8 to 24.4 mV), the droop latency (1.07, 1.11 and 1.04 cycles), the offset sigma
+(2.47 mV), the kick residual (0.118, 0.108 and 0.082 mV), the mux leakage (0.069, 0.098 and
+0.343 nA) and on-resistance at slow (3.29 kOhm), the model's agreement (0.175, 0.515 and
+0.132 mV) and its trip point at slow (-1.90 mV), the hysteresis at tt and slow (0.052 and
+0.048 mV), the decision time (3.96 ns), and in the Layout section the ladder's own tap error
+(-1.99, -1.99 and -2.02 mV) and the mux's own on-resistance at slow (3.45 kOhm). The nominal
+figures moved with the ladder's and the mux's new capacitors and wiring. Each new MIM device also
+draws its own mismatch, so every later device of the netlist draws differently: the 30 samples
+of the trip and offset rows are new draws. The searches were changed too, and each was
+run paired with the one it replaced on the same netlists: at tt the trip search at 0.2 mV read
+every trip point within 0.28 mV of the search of ff54ace and the rows within 0.04 mV, and then
+without its settling decision 212 of 240 trip points the same and the rows within 0.05 mV; with
+the nudge on the rail alone, 713 of the 720 trip points of the three corners read as before it.
+The offset search reads the 30 samples at tt within 0.06 mV rms of a 10 ps step cap, and its
+narrower window reads every sample as before (design failures). The hysteresis is counted in
+the ramp's steps of 0.1 mV, and at slow the shorter ramp meets the switching points one step
+apart.
 
 ### Run time
 
-The CI run of commit 641f51a took 35.1 minutes on 8 cores (2,105 s from the start of `.ci/run`
-to its exit). Seconds are the median of each bench's runs in that CI run, with up to eight runs
-side by side.
+The CI run of commit a475a08 took 25.8 minutes on 8 cores (1,550 s from the start of `.ci/run` to
+its exit) and 10,366 CPU-seconds, the user and system time of its children that bash's `times`
+prints at the end of `.ci/run`. The CI run of commit ff54ace took 33.4 minutes and 14,240
+CPU-seconds. The ledger allows 45 minutes and 12,000 CPU-seconds. Seconds are the median of each
+bench's runs in that CI run, with up to eight runs side by side; cycles are the clock cycles that
+a run simulates.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| testmode | 3 | 266 | 977 | 3.7 |
-| trip | 90 | about 64 | 85.0 | 1.33 |
-| latency | 3 | about 86 | 335 | 3.9 |
-| hyst | 3 | about 136 | 148 | 1.09 |
-| kick | 3 | 122 | 62 | 0.51 |
-| droop | 1 | 40 | 108 | 2.7 |
-| current | 1 | 30 | 85 | 2.8 |
-| supply | 3 | 17 | 52 | 3.1 |
-| offset | 33 | 19 | 30.0 | 1.6 |
-| decision | 1 | 22 | 16 | 0.7 |
-| tapmux | 3 | 14 | 10.3 | 0.74 |
-| noise | 3 | a transient and two small-signal runs | 21 | |
-| tail | 3 | six threshold searches | 58 | |
-| model | 3 | block runs and a trip search | 115 | |
-| flow | 1 | OpenROAD flow | 79 | |
+| trip | 90 | about 38 | 55.5 | 1.46 |
+| testmode | 3 | 200 | 672 | 3.36 |
+| latency | 3 | about 58 | 186 | 3.2 |
+| nearmiss | 3 | about 86 | 87.3 | 1.02 |
+| hyst | 3 | about 51 | 71.5 | 1.39 |
+| kick | 3 | 122 | 65.7 | 0.54 |
+| droop | 1 | 40 | 115 | 2.9 |
+| current | 1 | 30 | 90 | 3.0 |
+| supply | 3 | 10 | 29.3 | 2.9 |
+| offset | 33 | 14 | 9.6 | 0.67 |
+| decision | 1 | 22 | 21 | 1.0 |
+| tapmux | 3 | 14 | 10.0 | 0.71 |
+| noise | 3 | a transient and two small-signal runs | 23 | |
+| tail | 3 | six threshold searches | 73 | |
+| model | 3 | block runs and a trip search | 91 | |
+| flow | 1 | OpenROAD flow | 78 | |
 
-The trip and hysteresis benches run gear with a tighter truncation bound than the default
-(trtol 2), which costs about 1.3 times the time, because with the default ngspice stopped on a
-balanced latch decision in about one run of 50 (design failures). The core benches carry the
-reduced extraction of the ladder with KLU: the trip runs' median was 62.6 s in the CI run of
-commit c78a5a6, with the ladder from its schematic, and is 85.0 s here. The whole-circuit
-benches (testmode, latency, droop, current, supply) carry the 45 logic cells on transistors. The
-faults check took 196 s.
+The planted faults took 198 s of wall time in the core's configuration (the model bench, the
+near-miss bench and the supply bench again at every corner, and the logic bench) and 30 s in the
+ladder's. Against the run-time table that the README gave before, from the CI run of commit
+641f51a (trip 90 x 85.0 s, testmode 3 x 977 s, latency 3 x 335 s, offset 33 x 30.0 s, hyst 3 x
+148 s, supply 3 x 52 s), the savings are:
+
+- trip: 0.2 mV resolution, codes 1 to 7 searched over +-1.6 mV about the code below scaled by
+  the sample's tap ratios (a code lay 0.74 mV rms from that estimate over the 90 samples of the
+  CI run of commit 1624d61), code 0 over +-16 mV and then +-3.2 mV, a window doubled with one step more when a decision did not confirm one of its
+  ends, and no decision spent on settling: 38 cycles a run in place of about 64;
+- testmode and supply: one decision a code in the direct sweeps, and the testmode bench's exit
+  and re-entry in its shortest level that can show them: 200 cycles in place of 266, and 10 in
+  place of 17;
+- latency: the trip point searched over +-12.8 mV in 7 decisions, and each clock phase stopped
+  once the flag has risen, with the step capped at 1 ns;
+- offset: a window of +-15 mV in 9 decisions on the same 0.06 mV grid, and gear's truncation
+  bound at 2 in place of a 20 ps step cap;
+- hyst: code 7 searched over +-16 mV and the ramp over +-1 mV, 51 cycles in place of 136;
+- ladder configuration: a 1 TOhm shunt on every node, which gave the open mux outputs a dc path;
+  its operating point at slow had fallen back to a transient one of 125 s, in its fault run too.
+
+The near-miss rows and their fault cost about 500 CPU-seconds of that. The trip, hysteresis and
+offset benches and the near-miss bench's search run gear with a tighter truncation bound than
+the default (trtol 2), because with the default ngspice stopped on a balanced latch decision in
+about one trip run of 50 (design failures). The core benches carry the reduced
+extraction of the ladder with KLU. The whole-circuit benches (testmode, latency, droop, current,
+supply) carry the 45 logic cells on transistors.
 
 ## Set-up and run
 
