@@ -57,8 +57,8 @@ let s_ratio[7] = $s_ratio7
 * centre, each from its own operating point, because the coarse pass's rail steps leave about 1 % of
 * themselves on the taps for the ladder's slow time constant (about 250 ns). every later code in one
 * pass over +-1.6 mv about the code below it, scaled by this sample's tap ratios. with mismatch a
-* code lies 0.75 mv rms from that estimate and 1.17 mv rms from code 0 scaled the same way (trip
-* bench, 30 samples at tt, extracted core). every pass resolves 0.2 mv.
+* code lay 0.74 mv rms from that estimate and 0.98 mv rms from code 0 scaled the same way (the 90
+* samples of the ci run of commit 1624d61, extracted core). every pass resolves 0.2 mv.
 let s_code = 0
 while s_code lt 8
   alter ven$&s_code dc = 1.2

@@ -21,8 +21,8 @@ junctions, 6 to 30 units above it, each held at its own ratio by a capacitor pai
 so that the charge of the long top chain does not arrive at t0 over the chain's own time constant
 of hundreds of nanoseconds. Each pair is sized for the rhigh body and wiring charge that reaches its
 node, with the wiring taken from the extracted layout: a tap's capacitor to vss is cut by it, and
-a junction carries it on extra capacitance to vdd. A tap's coupling to vdd through the mux is left
-out of the sizing, so that it moves the tap as it moves the replica. A replica ladder of the same units, with both ends on vref,
+a junction carries it on extra capacitance to vdd. A tap's coupling to vdd through the mux is sized
+as if it went to vss, so that it moves the tap as it moves the replica. A replica ladder of the same units, with both ends on vref,
 gives the reference input the same source impedance and capacitance as the tap input at every
 code, so the latch's kickback is common mode.
 

@@ -114,6 +114,23 @@ Near-miss search stopped on the full extraction
    threshold. The search now runs with gear's truncation bound at 2, as the trip bench does, and
    the droops, which keep 5 mV from the threshold, at the default of 7.
 
+Two layout runs side by side took each other's file away
+   In the CI run of commit c476664 the build of the planted fault ``ladder_short_chain_model``
+   failed, and signoff counted the fault as not caught. Its ``make layout`` ran beside that of
+   ``ladder_tap_mim``, and the kit's PyCell library writes a preprocessed module under a fixed name
+   in the temporary folder and deletes it after loading, so one run deleted the other's file.
+   Each layout run now gets a temporary folder of its own (Makefile).
+
+Taps' error over the budget at one crossing on the full extraction
+   At ss MOS with bcs passives, outside CI, the near-miss bench reads 2.04 mV on the fully
+   extracted ladder, over the plan's 2 mV for the taps, with no flag (1.80 mV on the reduced
+   netlist). The bcs corner makes the MIM capacitors 10 % smaller, while the extracted wiring stays
+   as plain capacitors, and the compensation is sized for that wiring and the rhigh body charge:
+   3 to 6 % of a tap's MIM and 7 to 18 % of a junction's (the generator's printout in the
+   netlist). With every extracted capacitor scaled by 0.9, as the kit's corner scales its own
+   parasitic capacitor element, the same run reads 1.79 mV. Not mended: no row holds this
+   crossing. Larger junction capacitors would lower the share that the corner moves.
+
 Tap mux and capture layout
 --------------------------
 
@@ -343,8 +360,9 @@ Trip search windows too narrow with mismatch
    outside that window (codes 6 and 7 of tt sample 4 lay 3.8 mV and 3.9 mV below their
    estimates), so the runs gave no figure. A pass now runs again over twice its window whenever
    no decision confirmed one of its ends. Codes 1 to 7 are now centred on the code below them,
-   scaled by the tap ratios. With mismatch a code lies 0.75 mV rms from that estimate and 1.17 mV
-   rms from code 0 scaled the same way (trip bench, 30 samples at tt, extracted core).
+   scaled by the tap ratios. With mismatch a code lay 0.74 mV rms from that estimate and 0.98 mV
+   rms from code 0 scaled the same way (the 90 samples of the CI run of commit 1624d61, extracted
+   core).
 
 Ratio operating point with the latch inputs floating
    The operating point that reads the tap ratios ran with no code selected, so the latch inputs
@@ -405,6 +423,17 @@ Nudge of the drivers' supply stopped a trip run
    with the nudge on the rail alone or with no nudge. The search now nudges the rail alone. All
    90 samples then ran through (``signoff sim`` of the trip bench at the three corners), and 713
    of their 720 trip points read as in that CI run, 7 one step of 0.2 mV apart.
+
+Latency phases one decision after the operating point
+   Placing the tap's crossing against the second falling clock edge in place of the third would
+   have saved a cycle a phase. The two latest phases then put the rail edge across the first
+   decision after the operating point, whose flag still held the operating point's state, and they
+   read -1.07 and -0.97 cycles. The bench keeps the third edge.
+
+Supply sweep ended before its last read
+   With one decision a code, the supply bench first ended at 190 ns, and the post script found no
+   read of code 7's decision, which it takes just before the next falling edge (194 ns), so the run
+   gave no figure. The transient now runs to 196 ns.
 
 Offset search without its settling decision
    The offset bench was tried the same way, with the counted decision first after an operating

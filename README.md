@@ -234,10 +234,11 @@ ladder's. Against the run-time table that the README gave before, from the CI ru
 - ladder configuration: a 1 TOhm shunt on every node, which gave the open mux outputs a dc path;
   its operating point at slow had fallen back to a transient one of 125 s, in its fault run too.
 
-The near-miss rows and their fault cost about 500 CPU-seconds of that. The trip, hysteresis and
-offset benches and the near-miss bench's search run gear with a tighter truncation bound than
-the default (trtol 2), because with the default ngspice stopped on a balanced latch decision in
-about one trip run of 50 (design failures). The core benches carry the reduced
+The near-miss rows and their fault cost about 500 CPU-seconds of that. The trip and hysteresis
+benches and the near-miss bench's search run gear with a tighter truncation bound than the
+default (trtol 2), because with the default ngspice stopped on a balanced latch decision in
+about one trip run of 50, and the offset bench runs it in place of its 20 ps step cap (design
+failures). The core benches carry the reduced
 extraction of the ladder with KLU. The whole-circuit benches (testmode, latency, droop, current,
 supply) carry the 45 logic cells on transistors.
 
