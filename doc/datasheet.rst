@@ -234,7 +234,7 @@ Characteristics
 ---------------
 
 Every figure below comes from ``signoff run`` inside ``bash .ci/run`` on a clean clone of commit
-a475a08 with an empty HOME, beside the shared specification folder, unless its row names another
+9461634 with an empty HOME, beside the shared specification folder, unless its row names another
 run. The source column says what was simulated:
 
 - extracted core: the core with all four blocks from their extracted layouts, the ladder's

@@ -99,7 +99,7 @@ smallest LU.b margin is 15.0 um (tapmux) and the smallest spacing margin 0.03 um
 ## Results
 
 Every figure below comes from `signoff run` inside `bash .ci/run` on a clean clone of commit
-a475a08 with an empty HOME, beside the shared specification folder so that signoff also compared
+9461634 with an empty HOME, beside the shared specification folder so that signoff also compared
 the locked limits, unless its row names another run. Each configuration ended SIGNOFF PASS in
 that run. The core benches run all four blocks from their extracted layouts (the ladder as the
 Layout section says), and the whole-circuit benches run the logic's kit cells from their SPICE
@@ -187,34 +187,36 @@ apart.
 
 ### Run time
 
-The CI run of commit a475a08 took 25.8 minutes on 8 cores (1,550 s from the start of `.ci/run` to
-its exit) and 10,366 CPU-seconds, the user and system time of its children that bash's `times`
-prints at the end of `.ci/run`. The CI run of commit ff54ace took 33.4 minutes and 14,240
+The CI run of commit 9461634 took 26.9 minutes on 8 cores (1,612 s from the start of `.ci/run` to
+its exit) and 10,700 CPU-seconds, the user and system time of its children that bash's `times`
+prints at the end of `.ci/run`. The run of commit a475a08 before it, whose netlists and benches
+differ only in comments and one fault patch's context lines, read every figure the same in 25.8
+minutes and 10,366 CPU-seconds. The CI run of commit ff54ace took 33.4 minutes and 14,240
 CPU-seconds. The ledger allows 45 minutes and 12,000 CPU-seconds. Seconds are the median of each
 bench's runs in that CI run, with up to eight runs side by side; cycles are the clock cycles that
 a run simulates.
 
 | bench | runs | cycles a run | seconds a run | seconds a cycle |
 |---|---|---|---|---|
-| trip | 90 | about 38 | 55.5 | 1.46 |
-| testmode | 3 | 200 | 672 | 3.36 |
-| latency | 3 | about 58 | 186 | 3.2 |
-| nearmiss | 3 | about 86 | 87.3 | 1.02 |
-| hyst | 3 | about 51 | 71.5 | 1.39 |
-| kick | 3 | 122 | 65.7 | 0.54 |
-| droop | 1 | 40 | 115 | 2.9 |
-| current | 1 | 30 | 90 | 3.0 |
-| supply | 3 | 10 | 29.3 | 2.9 |
+| trip | 90 | about 38 | 57.2 | 1.51 |
+| testmode | 3 | 200 | 699 | 3.50 |
+| latency | 3 | about 58 | 190 | 3.3 |
+| nearmiss | 3 | about 86 | 83.2 | 0.97 |
+| hyst | 3 | about 51 | 73.3 | 1.42 |
+| kick | 3 | 122 | 62.2 | 0.51 |
+| droop | 1 | 40 | 125 | 3.1 |
+| current | 1 | 30 | 99 | 3.3 |
+| supply | 3 | 10 | 31.2 | 3.1 |
 | offset | 33 | 14 | 9.6 | 0.67 |
-| decision | 1 | 22 | 21 | 1.0 |
-| tapmux | 3 | 14 | 10.0 | 0.71 |
-| noise | 3 | a transient and two small-signal runs | 23 | |
-| tail | 3 | six threshold searches | 73 | |
-| model | 3 | block runs and a trip search | 91 | |
-| flow | 1 | OpenROAD flow | 78 | |
+| decision | 1 | 22 | 27 | 1.2 |
+| tapmux | 3 | 14 | 10.3 | 0.74 |
+| noise | 3 | a transient and two small-signal runs | 22 | |
+| tail | 3 | six threshold searches | 70 | |
+| model | 3 | block runs and a trip search | 93 | |
+| flow | 1 | OpenROAD flow | 77 | |
 
-The planted faults took 198 s of wall time in the core's configuration (the model bench, the
-near-miss bench and the supply bench again at every corner, and the logic bench) and 30 s in the
+The planted faults took 208 s of wall time in the core's configuration (the model bench, the
+near-miss bench and the supply bench again at every corner, and the logic bench) and 35 s in the
 ladder's. Against the run-time table that the README gave before, from the CI run of commit
 641f51a (trip 90 x 85.0 s, testmode 3 x 977 s, latency 3 x 335 s, offset 33 x 30.0 s, hyst 3 x
 148 s, supply 3 x 52 s), the savings are:
